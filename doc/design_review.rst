@@ -1,0 +1,104 @@
+Design review
+=============
+
+Before any design work, the plan was reviewed by three reviewers who had no part in it. Each of them looked for one kind of failure (ordinary operation, limits and mode changes, budgets) and worked concrete cases through the plan. The plan was fixed after the review, and no requirement of the op-amp specification or the sampler specification was eased.
+
+Each row names the test or run that must cover the finding. The project has only just started, so most of these do not exist yet, and the row says which later part brings them.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 32 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The first plan put M3 and M4 at M6's inversion level (10/2 um, VSG3 0.56 to 0.62 V). With the follower input at 0.9 V, M2 is left with 40 to 67 mV of drain-source voltage and the follower error runs from -9.6 mV (tt) to -21.6 mV (ss at 125 C). The sampler's linearity (6 to 11 mV against 2 mV) and gain error (-1.9 to -4.3 % against 0.5 %) then fail. At 0.4 V and ss_cold the tail node sits near 0.06 V.
+     - Sizing treats headroom at 0.4 V and 0.9 V as a constraint at every corner and takes its operating points at 0.4 V, 0.6 V and 0.9 V. The op-amp specification has a new binding row, input_range, which holds the follower error within 2 mV at 0.4 V and at 0.9 V.
+     - spec:input_range in CI, and a sizing test of headroom at every corner. Neither exists yet. The sizing test comes with op-amp sizing and the input_range run with op-amp layout.
+   * - 2
+     - high
+     - The boost PMOS of the sampler had its well on VDD, but the boost capacitor's top plate reaches about 2.0 V in track with 0.9 V at the input. The p+ junction is forward-biased by 0.8 V and clamps the switch gate near 1.6 V, and on-resistance reaches 194 to 1,900 ohm against 250 ohm.
+     - Every ring and well is tied to a net that its block declares. The boost PMOS devices are placed in their own well on the top plate. check-rings compares each ring with its declared net.
+     - spec:on_resistance at 0.9 V and ss_hot, which does not exist yet and comes with the sampler. A make check-rings case with a ring on a declared non-supply net, which does not exist yet either (the ring check is listed as unbuilt:check:rings). Until then the ring drawer's own test, tests/test_rings.py::test_pmos_ring_sits_in_well_on_declared_net, draws an n-well ring on a declared net (TOP) and checks its label and well.
+   * - 3
+     - medium
+     - Sized by the offset rule from a weakly inverted M3, M6 becomes 160/1 um with 1.05 pF of gate. The starting point of the course notes (Cc 0.3 pF, Rc 800 ohm) then gives -65 degrees. Raising Cc and Rc to 2.5 pF and 2.5 kohm reaches 61 degrees at only 8.8 to 12.4 MHz, so a loop that stops on phase margin alone spends the bandwidth. The worst corners also differ (ff_cold for phase, ss_hot for bandwidth).
+     - The compensation loop stops only when ff_cold reaches 55 degrees and ss_hot reaches 20 MHz, each with a guard band. To get there it may raise the tail current and I7 in whole reference units or change M6's length, within 250 uA. The small-signal model ties INN to OUT.
+     - A sizing test that the committed sizing meets both figures on the schematic, which does not exist yet and comes with op-amp sizing. spec:phase_margin and spec:unity_gain_bandwidth, which come with op-amp layout.
+   * - 4
+     - high
+     - Halving M6 moves the follower offset by 1.1 mV (ff_cold) to 2.2 mV (ss_hot). The healthy 3-sigma offset is about 2 mV, so the faulted 3 to 4 mV still passes the 6 mV offset row. Only a weaker input pair would let that row catch it, and weakening the design for a fault is not allowed. Phase margin drops by only 1 to 3 degrees.
+     - The op-amp specification has a new binding row, systematic_offset, which holds the nominal follower offset within 1 mV at every corner. The halve_m6 fault is aimed at that row, at make check-sizing and at spec:phase_margin. An entry that survives goes on the pending list with its numbers.
+     - Three [[fault]] entries for halve_m6, and a hand calculation of the offset shift in this document (the rise of M6's source-gate voltage at unchanged current, divided by the first-stage gain). Neither exists yet. Both come with faults, and the calculation is worked from the committed sizing.
+   * - 5
+     - medium
+     - A patch that swaps two letters of the layout writer's pattern (ABBA to BABA) keeps every unit strapped by its letter. netgen merges the parallel units, so LVS passes and the lost centroid goes unseen.
+     - swap_fingers moves two fingers while their straps stay where the pattern puts them, so LVS must fail. A new own check reads the finger order back from the extracted device positions. The move_fingers fault keeps connectivity and is aimed at that check.
+     - The faults swap_fingers (lvs) and move_fingers (make check-patterns, readback). Neither exists yet, and both come with faults.
+   * - 6
+     - medium
+     - For DABBAD the netlister writes 6 instances. The kit's KLayout deck gives 3 devices after its default simplify (the two dummies merge) and 10 with no_simplify (one per gate finger). A plain device count therefore fails on a clean design.
+     - Device counts and sizes are compared per gate finger, and again after parallel devices are merged the same way on both sides.
+     - make check-patterns on the DABBAD case, which does not exist yet (unbuilt:check:patterns). The netlist_drift fault does not exist yet either and comes with faults. Note that the kit's KLayout extraction also drops every device whose source and drain share a net, such as a dummy of the bias mirror, so the comparison must drop those on the schematic side as well, as tests/test_arrays.py does today.
+   * - 7
+     - medium
+     - The customer request asks for a match in the kit's KLayout LVS deck, but signoff runs LVS with Magic and Netgen, and the plan used KLayout only on patterns. The op-amp top cell would never have been checked with the KLayout deck.
+     - make check-klayout-lvs runs the kit's KLayout LVS deck on every block's GDS against the netlister's SPICE.
+     - make check-klayout-lvs in CI. It does not exist yet and comes with op-amp layout, and it takes in the sampler when the sampler is built.
+   * - 8
+     - high
+     - A 15-minute op-amp run on 8 cores costs 120 core-minutes. On 2 cores that alone fills the 60 minutes of CI, before the sampler's transients, the pattern LVS runs and the faults. The offset fault as first planned repeated all 210 mismatch runs.
+     - Budgets are counted in core-minutes, with at most 100 for CI. halve_m6 targets the nominal row (7 runs). Pattern checks share their KLayout calls, and the track-and-hold runs the fewest periods that settle. Every issue that changes CI times one whole run under ``taskset -c 0,1``.
+     - The CI time that each issue changing CI reports.
+   * - 9
+     - medium
+     - At 125 C, with M1, M2 and M7 at L = 4 um, the two stages give 60.3 dB against the 60 dB limit, which leaves no margin. At 8 um they give 63.3 dB.
+     - The plan records the lengths (about 8 um for M1, M2 and M7). Sizing picks them from the fitted gds of the kit's devices.
+     - spec:dc_gain at tt_hot, ss_hot and ff_hot. It does not exist yet and comes with op-amp layout.
+   * - 10
+     - low
+     - A switch sized for 250 ohm injects 8 to 10 fC, so a 1 mV pedestal would need 8 to 10 pF of plain hold capacitance. The 1,500 um2 area row has room for at most 2.25 pF of MIM.
+     - Both rows are stretch rows of the sampler specification. The pedestal is to be reached by charge cancellation (a half-size dummy switch) or by bottom-plate sampling, and the area row may stay unmet.
+     - th.pedestal_mv and sampler.area_um2, printed by signoff. Neither exists yet, and both come with the sampler.
+   * - 11
+     - medium
+     - If the build reran sizing, the faulted copy for halve_m6 would either lose its patch or stop at the sizing comparison. Neither counts as a catch.
+     - ``make`` builds from the committed sizing and never reruns it. ``make sizing`` writes to build/, and a test compares that output with the committed sizing.
+     - The halve_m6 entries, which do not exist yet and come with faults. The sizing comparison comes with op-amp sizing.
+   * - 12
+     - medium
+     - The pending list names the symmetric OTA, the folded cascode and the sample-and-hold tile, so no first release can be cut while they are unbuilt.
+     - No change. The list holds every part of the specification that is not built yet, so the first release waits until those blocks exist.
+     - The unbuilt:cell rows of the pending list, kept true by tests/test_pending.py.
+
+Second review
+-------------
+
+A later review of the plan found two more cases, both in the sampler.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 32
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Status
+   * - 1
+     - The plan sets no order for the nine held levels of th, and a rising staircase of 62.5 mV steps keeps the switch's gate-to-VHOLD voltage near 1.16 V, so device_stress passes. When VIN moves from 0.4 V to 0.9 V during hold, the gate heads for 2.0 V at the next CLK rise while VHOLD is still near 0.4 V. A gate edge of 0.2 to 0.3 ns beats the 0.5 ns (250 ohm, 2 pF) that VHOLD needs to rise the 0.28 V that would keep the difference under 1.32 V, so up to 1.6 V appears at every such sample.
+     - medium
+     - The nine levels of th are ordered so that 0.4 V to 0.9 V and 0.9 V to 0.4 V come in consecutive samples, with VIN changing during hold. stress_v is taken over those track edges with a time step that resolves the gate rise.
+     - Not built yet. The sampler and its th testbench do not exist. The rule is written into the sampler's description, and the case stands on the pending list under the unbuilt sampler cell (unbuilt:cell:sampler).
+   * - 2
+     - In the boost PMOS array every dummy had its gate and outer diffusion on VDD and its inner diffusion on the neighbouring source, which is the boost capacitor's top plate. In track with VIN = 0.9 V the plate should sit near 2.0 V, so the dummy sees 0.8 V of source-gate voltage and pulls the plate down to about 1.6 V, leaving the switch about 0.7 V of gate drive instead of 1.1 V. Layout and netlist agree, so LVS does not see it.
+     - medium
+     - Every array declares the net of its dummies (gate and outer diffusion), and the default is the source rail of its polarity (VSS for NMOS, VDD for PMOS). The netlister and the layout writer both read that one declaration. The boost PMOS array will declare the top plate, which is also its well net.
+     - Fixed in the array compiler. tests/test_arrays.py::test_declared_dummy_net builds a PMOS array whose dummies and well sit on a non-supply net and checks both the SPICE and the extracted layout. Nothing of this case was simulated. It was shown for the plan by reasoning (the dummy's 0.8 V of source-gate voltage in track), not by a run.

@@ -1,0 +1,1 @@
+"""Matched analog layout for IHP SG13G2 on klayout.db."""

@@ -1,0 +1,84 @@
+"""Runs the kit's KLayout LVS deck, for extraction alone or against a CDL netlist."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+TIME_LIMIT = 600
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    matched: bool
+    extracted: Path
+    log: str
+
+    def devices(self):
+        return read_devices(self.extracted)
+
+
+def deck():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeckError("PDK_ROOT is not set, so the kit's LVS deck cannot be found")
+    path = Path(root, DECK)
+    if not path.is_file():
+        raise DeckError(f"the kit's LVS deck is missing: {path}")
+    return path
+
+
+def python():
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe or not Path(exe).is_file():
+        raise DeckError("PYTHON_EXE does not name the Python that runs the kit's decks")
+    return exe
+
+
+def run(gds, topcell, folder, netlist=None, options=()):
+    """Extract `topcell` of `gds`, and compare with `netlist` when one is given."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    argv = [python(), str(deck()), f"--layout={Path(gds).resolve()}", f"--run_dir={folder}",
+            f"--topcell={topcell}", "--run_mode=deep", *options]
+    argv.append(f"--netlist={Path(netlist).resolve()}" if netlist else "--net_only")
+    try:
+        done = subprocess.run(argv, capture_output=True, text=True, timeout=TIME_LIMIT, cwd=folder)
+    except subprocess.TimeoutExpired as error:
+        raise DeckError(f"the kit's LVS deck did not finish {topcell} in {TIME_LIMIT} s") from error
+    log = done.stdout + done.stderr
+    (folder / "deck.out").write_text(log)
+
+    extracted = folder / f"{topcell}_extracted.cir"
+    if not extracted.is_file():
+        raise DeckError(f"the kit's LVS deck wrote no netlist for {topcell}; see {folder / 'deck.out'}")
+    status = re.findall(r"\|\s*Status\s*\|\s*(\w+)", log)
+    if not status:
+        raise DeckError(f"no status line in the kit's LVS output for {topcell}; see {folder / 'deck.out'}")
+    if netlist is None:
+        return Result(False, extracted, log)
+    outcome = re.findall(r"Comparison mode: (PASS|FAIL)", log)
+    if not outcome:
+        raise DeckError(f"no comparison outcome in the kit's LVS output for {topcell}; see {folder / 'deck.out'}")
+    return Result(outcome[-1] == "PASS", extracted, log)
+
+
+def read_devices(path):
+    """(class, parameters) of each device in an extracted netlist; lengths in um."""
+    netlist = db.Netlist()
+    netlist.read(str(path), db.NetlistSpiceReader())
+    found = []
+    for circuit in netlist.each_circuit():
+        for device in circuit.each_device():
+            parameters = {definition.name: device.parameter(definition.name)
+                          for definition in device.device_class().parameter_definitions()}
+            found.append((device.device_class().name.lower(), parameters))
+    return found

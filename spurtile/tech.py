@@ -1,0 +1,90 @@
+"""IHP SG13G2 layers and the drawing rules that spurtile uses, in um."""
+
+KIT = "ihp-sg13g2"
+DBU = 0.001
+GRID = 0.005
+
+# layer, datatype
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+SALBLOCK = (28, 0)
+NWELL = (31, 0)
+MIM = (36, 0)
+METAL5 = (67, 0)
+EXTBLOCK = (111, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+POLYRES = (128, 0)
+VMIM = (129, 0)
+
+PIN = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN}
+TEXT = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT}
+
+# devices of the kit that the netlister may name
+DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MIN_WIDTH = 0.15      # Act.e
+MIN_LENGTH = 0.13     # Gat.a1, Gat.a2
+
+# NWell
+NW_A = 0.62           # width
+NW_C = 0.31           # enclosure of P+ Activ
+NW_E = 0.24           # enclosure of N+ Activ (tie)
+NW_D = 0.31           # space to N+ Activ outside
+
+# Activ
+ACT_A = 0.15
+ACT_B = 0.21
+
+# GatPoly
+GAT_A = 0.13
+GAT_B = 0.18
+GAT_C = 0.18          # extension over Activ
+GAT_D = 0.07          # space to Activ
+
+# pSD
+PSD_C = 0.18          # enclosure of P+ Activ in NWell
+PSD_C1 = 0.03         # enclosure of P+ Activ in PWell
+PSD_D = 0.18          # space to N+ Activ
+PSD_E = 0.30          # enclosure of PMOS gate endcaps
+
+# Cont
+CNT_A = 0.16
+CNT_B1 = 0.20         # space inside arrays, used everywhere
+CNT_C = 0.07          # Activ enclosure
+CNT_D = 0.07          # GatPoly enclosure
+CNT_E = 0.14          # Cont on GatPoly to Activ
+CNT_F = 0.11          # Cont on Activ to GatPoly
+
+# Metal1
+M1_A = 0.16
+M1_B = 0.18
+M1_C1 = 0.05          # endcap over Cont
+M1_E = 0.22           # space beside lines wider than 0.3 um, run above 1 um
+
+# Via1 and Metal2 to Metal5
+V1_A = 0.19
+V1_B1 = 0.29          # space inside arrays, used everywhere
+V1_C = 0.01
+V1_C1 = 0.05
+MN_A = 0.20
+MN_B = 0.21
+MN_C = 0.005
+MN_C1 = 0.05
+MN_E = 0.24           # space beside lines wider than 0.39 um, run above 1 um
+
+# latch-up
+LU_B = 20.0

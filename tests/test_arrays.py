@@ -1,0 +1,87 @@
+import klayout.db as db
+import pytest
+
+from blocks.opamp import cells
+from spurtile import kitlvs, layout, mosarray, netlist, tech
+from spurtile.pattern import Device, MosArray
+
+
+def without_shorted(cdl):
+    """The kit's deck drops a device whose source and drain share a net, so the schematic drops it too."""
+    kept = []
+    for line in cdl.splitlines():
+        words = line.split()
+        if line.startswith("M") and words[1] == words[3]:
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def compare(array, folder):
+    drawing = layout.new_layout()
+    drawn = mosarray.draw(drawing, array)
+    gds, cdl = folder / f"{array.name}.gds", folder / f"{array.name}.cdl"
+    layout.write_gds(drawing, drawn.cell, str(gds))
+    cdl.write_text(without_shorted(netlist.subcircuit(array, "cdl")))
+    return kitlvs.run(gds, array.name, folder / "run", cdl)
+
+
+def nets(path):
+    extracted = db.Netlist()
+    extracted.read(str(path), db.NetlistSpiceReader())
+    circuit = next(extracted.each_circuit())
+    return {net.name for net in circuit.each_net()}
+
+
+@pytest.mark.parametrize("name", sorted(cells.ARRAYS))
+def test_opamp_cells_match_in_kit_deck(name, tmp_path):
+    assert compare(cells.ARRAYS[name](), tmp_path).matched
+
+
+def boost(dummy=""):
+    return MosArray(name="boost", polarity="pmos", width=2.0, length=0.5, pattern=["DAAD"],
+                    devices={"A": Device("MB", drain="GATE", gate="CLKB", source="TOP")},
+                    well="TOP", dummy=dummy, ports=["GATE", "CLKB", "TOP"] + ([] if dummy else ["VDD"]))
+
+
+def test_declared_dummy_net(tmp_path):
+    array = boost("TOP")
+    dummies = [line.split() for line in netlist.subcircuit(array).splitlines() if line.startswith("XDUMMY")]
+    assert len(dummies) == 2
+    assert all(line[1:5] == ["TOP"] * 4 for line in dummies)
+    assert "VDD" not in netlist.subcircuit(array)
+
+    result = compare(array, tmp_path)
+    assert result.matched
+    assert nets(result.extracted) == {"GATE", "CLKB", "TOP"}
+
+
+def test_default_dummy_net_reaches_the_layout(tmp_path):
+    # with the rail left at VDD the dummies conduct from the well net, and the extraction shows it
+    result = compare(boost(), tmp_path)
+    assert result.matched
+    assert "VDD" in nets(result.extracted)
+    assert any(device[1]["W"] == pytest.approx(4.0) for device in result.devices())
+
+
+def test_straps_have_equal_lengths():
+    drawing = layout.new_layout()
+    drawn = mosarray.draw(drawing, cells.pair())
+    metal = drawn.canvas.region(tech.METAL1)
+    ring = db.Region([polygon for polygon in metal.each() if polygon.holes()])
+    heights = {polygon.bbox().height() for polygon in (metal - ring).each()}
+    # diffusion stripes of both rows, then gate stubs with their pads
+    assert len(heights) == 2
+
+
+def test_missing_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kitlvs.DeckError):
+        compare(boost("TOP"), tmp_path)
+
+
+def test_garbled_extraction_fails(tmp_path):
+    path = tmp_path / "broken.cir"
+    path.write_text(".SUBCKT broken A B\nM$1 A B sg13_lv_nmos L=1u W=\n")
+    with pytest.raises(RuntimeError):
+        kitlvs.read_devices(path)

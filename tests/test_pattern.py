@@ -1,0 +1,72 @@
+import pytest
+
+from spurtile import build
+from spurtile.pattern import Device, MosArray, PatternError
+
+PAIR = {"A": Device("M1", "N1", "INN", "TAIL"), "B": Device("M2", "N2", "INP", "TAIL")}
+
+
+def pair(**changes):
+    values = dict(name="pair", polarity="nmos", width=2.0, length=1.0, pattern=["DABBAD"], devices=PAIR)
+    values.update(changes)
+    return MosArray(**values)
+
+
+def test_good_pattern_gives_fingers():
+    row = pair().rows()[0]
+    assert [finger.letter for finger in row] == list("DAABBBBAAD")
+    assert [finger.gate for finger in row] == ["VSS"] + ["INN"] * 2 + ["INP"] * 4 + ["INN"] * 2 + ["VSS"]
+    assert row[0].left == "VSS" and row[0].right == "TAIL"
+    assert row[1].right == "N1" and row[3].left == "TAIL"
+
+
+@pytest.mark.parametrize("pattern, words", [
+    (["DABBAD", ""], ["'DABBAD', ''", "row 1", "empty row"]),
+    (["DAXBAD"], ["row 0", "column 2", "'X'"]),
+    (["DABBAD", "DBAAB"], ["row 1", "5 letters", "6"]),
+    (["DDDD"], ["row 0", "dummies only"]),
+    ([], ["no rows"]),
+])
+def test_bad_pattern_names_row_and_column(pattern, words):
+    with pytest.raises(PatternError) as error:
+        pair(pattern=pattern)
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_letter_without_net_fails():
+    with pytest.raises(PatternError, match="lacks a net"):
+        pair(devices={"A": Device("M1", "N1", "", "TAIL"), "B": PAIR["B"]})
+
+
+def test_unused_device_fails():
+    with pytest.raises(PatternError, match="not in pattern"):
+        pair(pattern=["DAAD"])
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(PatternError, match="nokit"):
+        pair(kit="nokit")
+
+
+def test_shared_source_conflict_fails():
+    devices = {"A": Device("M1", "N1", "INN", "TAIL"), "B": Device("M2", "N2", "INP", "VSS")}
+    with pytest.raises(PatternError, match="column 2"):
+        pair(devices=devices)
+
+
+@pytest.mark.parametrize("width, length", [(0.29, 1.0), (2.0, 0.12), (2.003, 1.0)])
+def test_size_out_of_range_fails(width, length):
+    with pytest.raises(PatternError):
+        pair(width=width, length=length)
+
+
+def test_smallest_sizes_pass():
+    assert pair(width=0.30, length=0.13).rows()
+
+
+def test_bad_description_writes_no_file(tmp_path):
+    arrays = {"good": lambda: pair(name="good"), "bad": lambda: pair(name="bad", pattern=["DAXBAD"])}
+    with pytest.raises(PatternError):
+        build.build(arrays, tmp_path / "gds", tmp_path / "spice", tmp_path / "cdl")
+    assert not any(tmp_path.rglob("*.*"))

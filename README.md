@@ -1,0 +1,40 @@
+# spurtile
+
+spurtile draws matched analog layout for IHP SG13G2 with klayout.db. An array is a unit device
+(`sg13_lv_nmos` or `sg13_lv_pmos` for now), a pattern such as `DABBAD` with one string per row, and the
+nets of each letter. From that one description the layout writer tiles the GDS with its straps, buses and
+guard ring, and the netlister writes the SPICE. The netlister never reads geometry, so the extraction of
+the GDS held against its SPICE is a real check of both.
+
+The first block is the two-stage Miller op-amp of the two-stage op-amp course notes. Its input pair,
+PMOS mirror load and bias mirror are drawn so far (`blocks/opamp/cells.py`). The bootstrapped sampler
+comes after the op-amp.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck) |
+| `make check` | runs the pytest suites and `signoff run` on every configuration in signoff/ |
+| `make pending` | prints signoff/pending, the list of what is not met or not built yet |
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the kit's
+DRC, LVS with Magic and Netgen, parasitic extraction and the benches at every corner of the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands on signoff/pending, which CI prints on every run.
+
+The library also needs KLayout's Python module (`klayout` on PyPI), numpy and pytest, and the IHP
+SG13G2 kit under `$PDK_ROOT` with `$PYTHON_EXE` able to run its KLayout decks. `.ci/run` installs the
+Python packages and checks that the tools are on PATH.
+
+## Layout of an array
+
+Every letter is a two-finger unit around its own drain, and neighbouring units share their source
+diffusion, so a row reads S g D g S g D g S. A dummy (`D`) is a single off finger. Its gate and outer
+diffusion sit on the array's dummy net, which defaults to the source rail of its polarity (VSS for NMOS,
+VDD for PMOS) and can be declared otherwise. Gate stubs run up to Metal2 gate buses and diffusion stripes
+run down to Metal2 diffusion buses, all of one length in a row. A net with more than one bus gets a
+Metal3 trunk at the right. NMOS arrays sit in a closed p+ ring on VSS, and PMOS arrays in an n-well with
+a closed n+ ring on the declared well net.
