@@ -56,7 +56,7 @@ class Canvas:
         self.box(tech.VIA1, x - half, y - half, x + half, y + half)
 
     def via2(self, x, y):
-        half = nm(tech.V1_A) // 2
+        half = nm(tech.VN_A) // 2
         self.box(tech.VIA2, x - half, y - half, x + half, y + half)
 
     def label(self, metal, net, left, bottom, right, top):
@@ -67,7 +67,7 @@ class Canvas:
     def merge(self):
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
-            if info.datatype in (2, 25) or (info.layer, info.datatype) in (tech.CONT, tech.VIA1, tech.VIA2):
+            if info.datatype in (tech.PIN_DATATYPE, tech.TEXT_DATATYPE) or (info.layer, info.datatype) in (tech.CONT, tech.VIA1, tech.VIA2):
                 continue
             shapes = self.cell.shapes(index)
             merged = db.Region(shapes)

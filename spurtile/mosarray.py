@@ -11,10 +11,10 @@ SD_OUTER = nm(tech.CNT_C + tech.CNT_A + tech.CNT_F)
 ENDCAP = nm(tech.GAT_C)
 BAR_GAP = nm(tech.GAT_C)
 BAR = nm(tech.CNT_A + 2 * tech.CNT_D)
-STRIPE = 260
-BUS = 420
-BUS_GAP = 400
-TRUNK_GAP = 600
+STRIPE = nm(tech.STRIPE)
+BUS = nm(tech.BUS)
+BUS_GAP = nm(tech.BUS_GAP)
+TRUNK_GAP = nm(tech.TRUNK_GAP)
 VIA_REACH = nm(tech.V1_A) // 2 + nm(tech.V1_C1)
 CONT_PITCH = nm(tech.CNT_A + tech.CNT_B1)
 

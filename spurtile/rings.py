@@ -7,8 +7,9 @@ import klayout.db as db
 from spurtile import tech
 from spurtile.layout import nm, snap
 
-WIDTH = 400
-GAP = 600
+WIDTH = nm(tech.RING)
+GAP = nm(tech.RING_GAP)
+PSD_MARGIN = nm(tech.RING_PSD)
 
 
 @dataclass(frozen=True)
@@ -46,7 +47,8 @@ def draw(canvas, kind, net, content, gap=GAP):
         canvas.polygon(tech.METAL1, polygon)
 
     if kind == "psub":
-        implant = _loop(*(value + sign * 100 for value, sign in zip(outer, (-1, -1, 1, 1))), WIDTH + 200)
+        implant = _loop(*(value + sign * PSD_MARGIN for value, sign in zip(outer, (-1, -1, 1, 1))),
+                        WIDTH + 2 * PSD_MARGIN)
         for polygon in implant.each():
             canvas.polygon(tech.PSD, polygon)
     elif kind == "nwell":

@@ -80,6 +80,7 @@ V1_A = 0.19
 V1_B1 = 0.29          # space inside arrays, used everywhere
 V1_C = 0.01
 V1_C1 = 0.05
+VN_A = 0.19           # Via2 to Via4
 MN_A = 0.20
 MN_B = 0.21
 MN_C = 0.005
@@ -88,3 +89,15 @@ MN_E = 0.24           # space beside lines wider than 0.39 um, run above 1 um
 
 # latch-up
 LU_B = 20.0
+
+# array drawing choices, each wider than the rule beside it
+STRIPE = 0.26         # diffusion stripes and gate stubs, over V1_A + 2 V1_C
+BUS = 0.42            # Metal2 buses and Metal3 trunks, over MN_A
+BUS_GAP = 0.40        # between buses, over MN_E
+TRUNK_GAP = 0.60      # devices to the first trunk
+RING = 0.40           # guard-ring Activ and Metal1, over CNT_A + 2 CNT_C
+RING_GAP = 0.60       # content to ring, over ACT_B and PSD_D
+RING_PSD = 0.10       # pSD beyond the p+ ring, over PSD_C1
+
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
