@@ -75,21 +75,21 @@ def _fail(array, message, row=None, column=None):
 
 def validate(array):
     if array.kit != tech.KIT:
-        raise PatternError(f"{array.name}: kit {array.kit!r} is not on this machine; spurtile draws for {tech.KIT}")
+        _fail(array, f"kit {array.kit!r} is not on this machine; spurtile draws for {tech.KIT}")
     if array.polarity not in tech.DEVICES:
-        raise PatternError(f"{array.name}: polarity {array.polarity!r} is neither nmos nor pmos")
+        _fail(array, f"polarity {array.polarity!r} is neither nmos nor pmos")
     if not array.pattern:
         _fail(array, "no rows")
     if round(array.width, 6) < round(tech.CNT_A + 2 * tech.CNT_C, 6) or round(array.length, 6) < tech.MIN_LENGTH:
-        raise PatternError(f"{array.name}: finger {array.width} x {array.length} um is below the contacted minimum")
+        _fail(array, f"finger {array.width} x {array.length} um is below the contacted minimum")
     for name, value in (("width", array.width), ("length", array.length)):
         if abs(round(value / tech.GRID) * tech.GRID - value) > 1e-9:
-            raise PatternError(f"{array.name}: {name} {value} um is off the {tech.GRID} um grid")
+            _fail(array, f"{name} {value} um is off the {tech.GRID} um grid")
     for letter, device in array.devices.items():
         if len(letter) != 1 or not letter.isalpha() or not letter.isupper() or letter == DUMMY:
-            raise PatternError(f"{array.name}: device letter {letter!r} must be one capital other than {DUMMY}")
+            _fail(array, f"device letter {letter!r} must be one capital other than {DUMMY}")
         if not all((device.drain, device.gate, device.source)):
-            raise PatternError(f"{array.name}: device {letter} ({device.name}) lacks a net")
+            _fail(array, f"device {letter} ({device.name}) lacks a net")
     length = len(array.pattern[0])
     for row, text in enumerate(array.pattern):
         if not text:
@@ -104,7 +104,7 @@ def validate(array):
     used = {letter for text in array.pattern for letter in text}
     for letter in array.devices:
         if letter not in used:
-            raise PatternError(f"{array.name}: device {letter} is not in pattern {array.pattern!r}")
+            _fail(array, f"device {letter} is not used")
     for row in range(len(array.pattern)):
         row_fingers(array, row)
 

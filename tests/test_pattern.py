@@ -40,12 +40,12 @@ def test_letter_without_net_fails():
 
 
 def test_unused_device_fails():
-    with pytest.raises(PatternError, match="not in pattern"):
+    with pytest.raises(PatternError, match="not used"):
         pair(pattern=["DAAD"])
 
 
 def test_wrong_kit_fails():
-    with pytest.raises(PatternError, match="nokit"):
+    with pytest.raises(PatternError, match="pattern \\['DABBAD'\\] of pair: kit 'nokit'"):
         pair(kit="nokit")
 
 
