@@ -50,6 +50,10 @@ def run(gds, topcell, folder, netlist=None, options=()):
     argv = [python(), str(deck()), f"--layout={Path(gds).resolve()}", f"--run_dir={folder}",
             f"--topcell={topcell}", "--run_mode=deep", *options]
     argv.append(f"--netlist={Path(netlist).resolve()}" if netlist else "--net_only")
+
+    # the deck names its outputs after the GDS file up to its first dot
+    extracted = folder / f"{Path(gds).name.split('.')[0]}_extracted.cir"
+    extracted.unlink(missing_ok=True)
     try:
         done = subprocess.run(argv, capture_output=True, text=True, timeout=TIME_LIMIT, cwd=folder)
     except subprocess.TimeoutExpired as error:
@@ -57,7 +61,6 @@ def run(gds, topcell, folder, netlist=None, options=()):
     log = done.stdout + done.stderr
     (folder / "deck.out").write_text(log)
 
-    extracted = folder / f"{topcell}_extracted.cir"
     if not extracted.is_file():
         raise DeckError(f"the kit's LVS deck wrote no netlist for {topcell}; see {folder / 'deck.out'}")
     status = re.findall(r"\|\s*Status\s*\|\s*(\w+)", log)
@@ -72,7 +75,9 @@ def run(gds, topcell, folder, netlist=None, options=()):
 
 
 def read_devices(path):
-    """(class, parameters) of each device in an extracted netlist; lengths in um."""
+    """(class, parameters) of each device in an extracted netlist; lengths in um.
+
+    Devices are counted once per circuit, not once per placement, which suits flat cells only."""
     netlist = db.Netlist()
     netlist.read(str(path), db.NetlistSpiceReader())
     found = []

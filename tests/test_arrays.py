@@ -85,3 +85,13 @@ def test_garbled_extraction_fails(tmp_path):
     path.write_text(".SUBCKT broken A B\nM$1 A B sg13_lv_nmos L=1u W=\n")
     with pytest.raises(RuntimeError):
         kitlvs.read_devices(path)
+
+
+def test_gds_named_apart_from_its_cell(tmp_path):
+    drawing = layout.new_layout()
+    drawn = mosarray.draw(drawing, boost("TOP"))
+    gds = tmp_path / "sampler.boost.gds"
+    layout.write_gds(drawing, drawn.cell, str(gds))
+    result = kitlvs.run(gds, "boost", tmp_path / "run")
+    assert result.extracted.name == "sampler_extracted.cir"
+    assert {device[0] for device in result.devices()} == {"sg13_lv_pmos"}
