@@ -35,7 +35,7 @@ class Drawn:
     buses: list = field(default_factory=list)
     trunks: dict = field(default_factory=dict)
     ring: object = None
-    fingers: list = field(default_factory=list)
+    units: list = field(default_factory=list)
 
     @property
     def cell(self):
@@ -88,7 +88,7 @@ def draw(layout, array, ring=True):
     """Draw the array into a new cell of `layout` and return the Drawn record."""
     canvas = Canvas(layout, array.name)
     drawn = Drawn(canvas)
-    width, length = nm(array.width), nm(array.length)
+    width = nm(array.width)
     rows = array.rows()
     count = len(rows[0])
     activ_right = row_width(array, count)
@@ -208,4 +208,4 @@ def _draw_row(canvas, array, row, origin, bus_top, bus_bottom, stripe_bottom, st
         centre = (finger_x(array, start) + finger_x(array, start + size - 1) + length) // 2
         canvas.box(tech.METAL1, centre - STRIPE // 2, pad_bottom, centre + STRIPE // 2, stub_top)
         canvas.via1(centre, bus_top[finger.gate])
-        drawn.fingers.append((row_index, start, size, finger.letter, centre, origin))
+        drawn.units.append((row_index, start, size, finger.letter, centre, origin))

@@ -22,7 +22,10 @@ class Device:
 
 @dataclass
 class MosArray:
-    """A matched MOS array: a pattern of two-finger units and single-finger dummies."""
+    """A matched MOS array: a pattern of two-finger units and single-finger dummies.
+
+    `well` is the body and guard-ring net (VSS for NMOS, VDD for PMOS unless declared), and `dummy`
+    the net of every dummy gate and every dummy diffusion that no device shares."""
 
     name: str
     polarity: str
