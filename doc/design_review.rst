@@ -41,7 +41,7 @@ Review of the plan
      - medium
      - A patch that swaps two letters of the layout writer's pattern (ABBA to BABA) keeps every unit strapped by its letter. netgen merges the parallel units, so LVS passes and the lost centroid goes unseen.
      - swap_fingers moves two fingers while their straps stay where the pattern puts them, so LVS must fail. A new own check reads the finger order back from the extracted device positions. The move_fingers fault keeps connectivity and is aimed at that check.
-     - The faults swap_fingers (lvs) and move_fingers (make check-patterns, readback). Neither exists yet, and both come with faults.
+     - The fault swap_fingers, planted on opamp_pair and caught by lvs. The fault move_fingers (make check-patterns, readback) does not exist yet and comes with the readback check.
    * - 6
      - medium
      - For DABBAD the netlister writes 6 instances. The kit's KLayout deck gives 3 devices after its default simplify (the two dummies merge) and 10 with no_simplify (one per gate finger). A plain device count therefore fails on a clean design.
