@@ -67,7 +67,8 @@ class Canvas:
     def merge(self):
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
-            if info.datatype in (tech.PIN_DATATYPE, tech.TEXT_DATATYPE) or (info.layer, info.datatype) in (tech.CONT, tech.VIA1, tech.VIA2):
+            labels = info.datatype in (tech.PIN_DATATYPE, tech.TEXT_DATATYPE)
+            if labels or (info.layer, info.datatype) in (tech.CONT, tech.VIA1, tech.VIA2):
                 continue
             shapes = self.cell.shapes(index)
             merged = db.Region(shapes)
