@@ -1,13 +1,13 @@
 PYTHON ?= python3
 BLOCKS := opamp
-CONFIGS := signoff/opamp.toml signoff/sampler.toml
+CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
 
-.PHONY: all layouts check test signoff pending clean
+.PHONY: all layouts check test signoff pending probe clean
 
 all: layouts
 
 layouts:
-	$(PYTHON) -m spurtile.build blocks.opamp.cells --out build
+	$(PYTHON) -m spurtile.build blocks.opamp.cells tests/cases/arrays.py --out build
 
 test: layouts
 	$(PYTHON) -m pytest -q tests
@@ -17,6 +17,9 @@ signoff: layouts
 
 pending:
 	@cat signoff/pending
+
+probe:
+	$(PYTHON) -m tools.probe_arrays --count 60 --seed 1 --out build/probe
 
 check: test signoff
 

@@ -46,7 +46,7 @@ Review of the plan
      - medium
      - For DABBAD the netlister writes 6 instances. The kit's KLayout deck gives 3 devices after its default simplify (the two dummies merge) and 10 with no_simplify (one per gate finger). A plain device count therefore fails on a clean design.
      - Device counts and sizes are compared per gate finger, and again after parallel devices are merged the same way on both sides.
-     - make check-patterns on the DABBAD case, which does not exist yet (unbuilt:check:patterns). The netlist_drift fault does not exist yet either and comes with faults. Note that the kit's KLayout extraction also drops every device whose source and drain share a net, such as a dummy of the bias mirror, so the comparison must drop those on the schematic side as well, as tests/test_arrays.py does today.
+     - make check-patterns on the DABBAD case, which does not exist yet (unbuilt:check:patterns). The netlist_drift fault does not exist yet either and comes with faults. Note that the kit's KLayout extraction also purges every device whose four terminals share one net, such as an edge dummy of the bias mirror, so the comparison must drop those on the schematic side as well (spurtile.kitlvs.purged). A dummy between two units, with both diffusions on their source and its gate on the rail, is kept on both sides.
    * - 7
      - medium
      - The customer request asks for a match in the kit's KLayout LVS deck, but signoff runs LVS with Magic and Netgen, and the plan used KLayout only on patterns. The op-amp top cell would never have been checked with the KLayout deck.

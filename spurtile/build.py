@@ -2,6 +2,7 @@
 
 import argparse
 import importlib
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -24,13 +25,33 @@ def build(arrays, gds_folder, spice_folder, cdl_folder):
         print(f"{name}: {gds_folder / name}.gds {spice_folder / name}.spice {cdl_folder / name}.cdl")
 
 
+def load(source):
+    """The module of descriptions, by dotted name or by the path of a .py file."""
+    if not source.endswith(".py"):
+        return importlib.import_module(source)
+    path = Path(source)
+    if not path.is_file():
+        raise FileNotFoundError(f"no description file {path}")
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("block", help="module that holds ARRAYS, such as blocks.opamp.cells")
+    parser.add_argument("blocks", nargs="+",
+                        help="modules or files that hold ARRAYS, such as blocks.opamp.cells or tests/cases/arrays.py")
     parser.add_argument("--out", default="build", type=Path)
     options = parser.parse_args(argv)
-    module = importlib.import_module(options.block)
-    build(module.ARRAYS, options.out / "gds", options.out / "spice", options.out / "cdl")
+    arrays = {}
+    for source in options.blocks:
+        module = load(source)
+        clash = set(arrays) & set(module.ARRAYS)
+        if clash:
+            raise ValueError(f"{source}: cell names {sorted(clash)} are already taken")
+        arrays.update(module.ARRAYS)
+    build(arrays, options.out / "gds", options.out / "spice", options.out / "cdl")
     return 0
 
 

@@ -87,3 +87,18 @@ def read_devices(path):
                           for definition in device.device_class().parameter_definitions()}
             found.append((device.device_class().name.lower(), parameters))
     return found
+
+
+def purged(cdl):
+    """A CDL netlist less the MOS devices whose four terminals sit on one net.
+
+    The kit's deck purges those devices from the layout side (an edge dummy on the rail), so a schematic
+    compared with it must leave them out too. A dummy between two units, with its diffusions on the
+    shared source and its gate on the rail, is kept by the deck."""
+    kept = []
+    for line in cdl.splitlines():
+        words = line.split()
+        if line[:1] in "Mm" and len(words) > 5 and len(set(words[1:5])) == 1:
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"

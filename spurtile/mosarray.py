@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from spurtile import rings, tech
 from spurtile.layout import Canvas, nm, snap
-from spurtile.pattern import DUMMY
+from spurtile.pattern import DUMMY, PatternError
 
 SD_INNER = nm(2 * tech.CNT_F + tech.CNT_A)
 SD_OUTER = nm(tech.CNT_C + tech.CNT_A + tech.CNT_F)
@@ -15,6 +15,7 @@ STRIPE = nm(tech.STRIPE)
 BUS = nm(tech.BUS)
 BUS_GAP = nm(tech.BUS_GAP)
 TRUNK_GAP = nm(tech.TRUNK_GAP)
+TIE_REACH = nm(tech.LU_B)
 VIA_REACH = nm(tech.V1_A) // 2 + nm(tech.V1_C1)
 CONT_PITCH = nm(tech.CNT_A + tech.CNT_B1)
 
@@ -36,6 +37,7 @@ class Drawn:
     trunks: dict = field(default_factory=dict)
     ring: object = None
     units: list = field(default_factory=list)
+    activ: list = field(default_factory=list)
 
     @property
     def cell(self):
@@ -90,8 +92,8 @@ def draw(layout, array, ring=True):
     drawn = Drawn(canvas)
     width = nm(array.width)
     rows = array.rows()
-    count = len(rows[0])
-    activ_right = row_width(array, count)
+    # rows differ in width where dummies, one finger each, stand in different columns
+    activ_right = max(row_width(array, len(row)) for row in rows)
 
     # rows from the top down, each with its gate buses above and diffusion buses below
     cursor = 0
@@ -141,6 +143,7 @@ def draw(layout, array, ring=True):
     if ring:
         kind = "psub" if array.polarity == "nmos" else "nwell"
         drawn.ring = rings.draw(canvas, kind, array.well, content)
+        _check_tie_reach(array, drawn)
         centre = drawn.ring.centre
     for bus in drawn.buses:
         left, right = bus_left, bus_right
@@ -163,11 +166,34 @@ def draw(layout, array, ring=True):
     return drawn
 
 
+def tie_distance(box, hole):
+    """Largest distance from a point of `box` to the nearest side of the rectangular `hole`."""
+    left, bottom, right, top = box
+    hole_left, hole_bottom, hole_right, hole_top = hole
+
+    # the farthest point lies as near the hole's centre lines as the box allows
+    x = min(max((hole_left + hole_right) // 2, left), right)
+    y = min(max((hole_bottom + hole_top) // 2, bottom), top)
+    return min(x - hole_left, hole_right - x, y - hole_bottom, hole_top - y)
+
+
+def _check_tie_reach(array, drawn):
+    # The ring is the only substrate or well tie, so a row farther than LU.a and LU.b allow
+    # would need tie rows that the compiler does not draw; it refuses the array instead.
+    for row, box in enumerate(drawn.activ):
+        distance = tie_distance(box, drawn.ring.inner)
+        if distance > TIE_REACH:
+            raise PatternError(f"pattern {array.pattern!r} of {array.name}, row {row}: diffusion lies "
+                               f"{distance / 1000:g} um from the guard ring, past the {tech.LU_B:g} um of "
+                               f"LU.a and LU.b; split the array or use fewer rows")
+
+
 def _draw_row(canvas, array, row, origin, bus_top, bus_bottom, stripe_bottom, stub_top, drawn, row_index):
     width, length = nm(array.width), nm(array.length)
     count = len(row)
     activ_right = row_width(array, count)
     canvas.box(tech.ACTIV, 0, origin, activ_right, origin + width)
+    drawn.activ.append((0, origin, activ_right, origin + width))
 
     # gate fingers
     for slot in range(count):

@@ -16,9 +16,12 @@ def instances(array):
         while position < len(row):
             finger = row[position]
             if finger.letter == DUMMY:
-                inner = finger.right if finger.left == array.dummy else finger.left
+                # both diffusions as drawn: a dummy between two units shares a net on each side
+                drain, source = finger.left, finger.right
+                if drain == array.dummy:
+                    drain, source = source, drain
                 count[DUMMY] = count.get(DUMMY, 0) + 1
-                rows.append((f"DUMMY_{count[DUMMY]}", inner, finger.gate, array.dummy, array.well,
+                rows.append((f"DUMMY_{count[DUMMY]}", drain, finger.gate, source, array.well,
                              array.width, 1))
                 position += 1
                 continue

@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -5,16 +8,8 @@ from blocks.opamp import cells
 from spurtile import kitlvs, layout, mosarray, netlist, tech
 from spurtile.pattern import Device, MosArray
 
-
-def without_shorted(cdl):
-    """The kit's deck drops a device whose source and drain share a net, so the schematic drops it too."""
-    kept = []
-    for line in cdl.splitlines():
-        words = line.split()
-        if line.startswith("M") and words[1] == words[3]:
-            continue
-        kept.append(line)
-    return "\n".join(kept) + "\n"
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import arrays as regression  # noqa: E402
 
 
 def compare(array, folder):
@@ -22,7 +17,7 @@ def compare(array, folder):
     drawn = mosarray.draw(drawing, array)
     gds, cdl = folder / f"{array.name}.gds", folder / f"{array.name}.cdl"
     layout.write_gds(drawing, drawn.cell, str(gds))
-    cdl.write_text(without_shorted(netlist.subcircuit(array, "cdl")))
+    cdl.write_text(kitlvs.purged(netlist.subcircuit(array, "cdl")))
     return kitlvs.run(gds, array.name, folder / "run", cdl)
 
 
@@ -36,6 +31,33 @@ def nets(path):
 @pytest.mark.parametrize("name", sorted(cells.ARRAYS))
 def test_opamp_cells_match_in_kit_deck(name, tmp_path):
     assert compare(cells.ARRAYS[name](), tmp_path).matched
+
+
+@pytest.mark.parametrize("name", sorted(regression.ARRAYS))
+def test_regression_cells_match_in_kit_deck(name, tmp_path):
+    assert compare(regression.ARRAYS[name](), tmp_path).matched
+
+
+def test_deck_keeps_a_dummy_between_units(tmp_path):
+    # its diffusions sit on the shared source and its gate on the rail, so the deck does not purge it
+    result = compare(regression.dummy_between_nmos(), tmp_path)
+    assert result.matched
+    extracted = db.Netlist()
+    extracted.read(str(result.extracted), db.NetlistSpiceReader())
+    circuit = next(extracted.each_circuit())
+    terminals = []
+    for device in circuit.each_device():
+        nets = [device.net_for_terminal(name).name for name in ("S", "G", "D")]
+        terminals.append(tuple(nets))
+    assert ("S", "VSS", "S") in terminals
+
+
+def test_purged_drops_only_devices_on_one_net():
+    cdl = ("MD1 VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u ng=1\n"
+           "MD2 S VSS S VSS sg13_lv_nmos w=1u l=1u ng=1\n"
+           "MD3 S VSS VSS VSS sg13_lv_nmos w=1u l=1u ng=1\n")
+    kept = kitlvs.purged(cdl).split()
+    assert "MD1" not in kept and "MD2" in kept and "MD3" in kept
 
 
 def boost(dummy=""):

@@ -70,3 +70,19 @@ def test_bad_description_writes_no_file(tmp_path):
     with pytest.raises(PatternError):
         build.build(arrays, tmp_path / "gds", tmp_path / "spice", tmp_path / "cdl")
     assert not any(tmp_path.rglob("*.*"))
+
+
+def test_build_reads_a_description_file(tmp_path):
+    module = build.load("tests/cases/arrays.py")
+    assert "three_row_pmos" in module.ARRAYS
+
+
+def test_build_fails_on_a_missing_file():
+    with pytest.raises(FileNotFoundError):
+        build.load("tests/cases/nothing.py")
+
+
+def test_build_refuses_a_cell_name_twice(tmp_path):
+    with pytest.raises(ValueError, match="already taken"):
+        build.main(["tests/cases/arrays.py", "tests/cases/arrays.py", "--out", str(tmp_path)])
+    assert not any(tmp_path.rglob("*.*"))

@@ -1,0 +1,150 @@
+"""Draw random array descriptions and run them through signoff's DRC and LVS and the kit's KLayout LVS.
+
+The result is a score for the array compiler, never a gate. A description that fails is copied into
+tests/cases/arrays.py by hand once its cause is known.
+"""
+
+import argparse
+import json
+import random
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from spurtile import kitlvs, layout, mosarray, netlist, tech
+from spurtile.pattern import DUMMY, Device, MosArray, PatternError
+
+ROOT = Path(__file__).resolve().parent.parent
+LETTERS = "ABC"
+
+
+def grid(value):
+    return round(round(value / tech.GRID) * tech.GRID, 3)
+
+
+def draw_description(rng, index):
+    polarity = rng.choice(["nmos", "pmos"])
+    rail = "VSS" if polarity == "nmos" else "VDD"
+    width = grid(rng.choice([0.3, rng.uniform(0.3, 1.0), rng.uniform(1.0, 10.0)]))
+    length = grid(rng.choice([0.13, 10 ** rng.uniform(-0.88, 1.0)]))
+    letters = LETTERS[:rng.randint(1, 3)]
+    rows = rng.randint(1, 5)
+    columns = rng.randint(len(letters), 12)
+
+    # nets: diodes, shared gates, and sources on the rail or off it
+    source = rng.choice([rail, "S"])
+    devices = {}
+    for letter in letters:
+        drain = f"N{letter}"
+        gate = rng.choice([drain, drain, "G", f"G{letter}", "NA", source, rail])
+        own_source = source if rng.random() < 0.8 else f"S{letter}"
+        devices[letter] = Device(f"M{letter}", drain=drain, gate=gate, source=own_source)
+    well, dummy = "", ""
+    if polarity == "pmos" and rng.random() < 0.25:
+        well = "TOP"
+        dummy = rng.choice(["", "TOP"])
+
+    pattern = []
+    for _ in range(rows):
+        while True:
+            text = "".join(rng.choice(letters + DUMMY * 2) for _ in range(columns))
+            if any(letter != DUMMY for letter in text):
+                break
+        pattern.append(text)
+    for letter in letters:
+        if not any(letter in text for text in pattern):
+            row = rng.randrange(rows)
+            column = rng.randrange(columns)
+            pattern[row] = pattern[row][:column] + letter + pattern[row][column + 1:]
+    used = {letter for text in pattern for letter in text}
+    devices = {letter: device for letter, device in devices.items() if letter in used}
+    return MosArray(name=f"probe_{index:03d}", polarity=polarity, width=width, length=length, pattern=pattern,
+                    devices=devices, well=well, dummy=dummy)
+
+
+def describe(array):
+    return {"name": array.name, "polarity": array.polarity, "width": array.width, "length": array.length,
+            "pattern": array.pattern, "well": array.well, "dummy": array.dummy,
+            "devices": {letter: [d.drain, d.gate, d.source] for letter, d in array.devices.items()}}
+
+
+def kit_match(array, folder):
+    gds, cdl = folder / "gds" / f"{array.name}.gds", folder / "kit" / f"{array.name}.cdl"
+    cdl.parent.mkdir(parents=True, exist_ok=True)
+    cdl.write_text(kitlvs.purged(netlist.subcircuit(array, "cdl")))
+    try:
+        return kitlvs.run(gds, array.name, folder / "kit" / array.name, cdl).matched
+    except kitlvs.DeckError as error:
+        return f"deck: {error}"
+
+
+def failures(report):
+    """Failed DRC and LVS items of a signoff report, by cell; a check that did not run is an error."""
+    failed = {}
+    for name in ("drc", "lvs"):
+        check = report["checks"].get(name)
+        if check is None:
+            raise ValueError(f"the signoff report holds no {name} check")
+        if check["status"] != "pass" and not any(item["status"] != "pass" for item in check["items"]):
+            raise ValueError(f"signoff's {name} check is {check['status']} with no failed item")
+        for item in check["items"]:
+            if item["status"] != "pass":
+                failed.setdefault(item["name"].split("/")[0], []).append(f"{name}: {item['name']}: {item['text']}")
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--count", type=int, default=24)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--out", type=Path, default=Path("build/probe"))
+    parser.add_argument("--workers", type=int, default=2)
+    options = parser.parse_args(argv)
+
+    rng = random.Random(options.seed)
+    folder = (ROOT / options.out).resolve()
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    (folder / "spice").mkdir(parents=True, exist_ok=True)
+
+    # draw until `count` descriptions are legal; refusals are counted, not run
+    arrays, refused, index = [], 0, 0
+    while len(arrays) < options.count:
+        index += 1
+        try:
+            array = draw_description(rng, index)
+            drawing = layout.new_layout()
+            drawn = mosarray.draw(drawing, array)
+        except PatternError:
+            refused += 1
+            continue
+        layout.write_gds(drawing, drawn.cell, str(folder / "gds" / f"{array.name}.gds"))
+        netlist.write(array, folder / "spice" / f"{array.name}.spice")
+        arrays.append(array)
+    (folder / "descriptions.json").write_text(json.dumps([describe(array) for array in arrays], indent=1))
+
+    relative = folder.relative_to(ROOT)
+    names = ", ".join(f'"{array.name}"' for array in arrays)
+    config = folder / "probe.toml"
+    config.write_text(f'kind = "analog"\nkit = "{tech.KIT}"\n[library]\ncells = [{names}]\n'
+                      f'layout = "{relative}/gds/{{cell}}.gds"\nschematic = "{relative}/spice/{{cell}}.spice"\n')
+    signoff = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "drc,lvs"],
+                             cwd=ROOT, capture_output=True, text=True)
+    (folder / "signoff.out").write_text(signoff.stdout + signoff.stderr)
+
+    with ThreadPoolExecutor(options.workers) as pool:
+        kit = dict(zip((array.name for array in arrays), pool.map(lambda a: kit_match(a, folder), arrays)))
+
+    failed = failures(json.loads((ROOT / "build" / "signoff" / "probe" / "report.json").read_text()))
+    clean = 0
+    for array in arrays:
+        problems = failed.get(array.name, []) + ([] if kit[array.name] is True else [f"kit deck: {kit[array.name]}"])
+        clean += not problems
+        for problem in problems:
+            print(f"{array.name}: {problem}")
+    print(f"probe seed {options.seed}: {clean} of {len(arrays)} clean, {refused} refused as PatternError")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

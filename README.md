@@ -17,6 +17,7 @@ comes after the op-amp.
 | `make` | builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck) |
 | `make check` | runs the pytest suites and `signoff run` on every configuration in signoff/ |
 | `make pending` | prints signoff/pending, the list of what is not met or not built yet |
+| `make probe` | draws 60 random array descriptions (seed 1) and runs them through signoff's DRC and LVS and the kit's KLayout LVS; it prints a score and gates nothing |
 
 ## Tools
 
@@ -32,9 +33,30 @@ Python packages and checks that the tools are on PATH.
 ## Layout of an array
 
 Every letter is a two-finger unit around its own drain, and neighbouring units share their source
-diffusion, so a row reads S g D g S g D g S. A dummy (`D`) is a single off finger. Its gate and outer
-diffusion sit on the array's dummy net, which defaults to the source rail of its polarity (VSS for NMOS,
-VDD for PMOS) and can be declared otherwise. Gate stubs run up to Metal2 gate buses and diffusion stripes
+diffusion, so a row reads S g D g S g D g S. A dummy (`D`) is a single off finger. Its gate sits on the
+array's dummy net, which defaults to the source rail of its polarity (VSS for NMOS, VDD for PMOS) and
+can be declared otherwise. Each of its diffusions is shared with the unit beside it, or sits on the dummy
+net where no unit is beside it. A dummy between two units of one source net therefore has both
+diffusions on that net, and the netlister writes it that way. Units side by side must share their source
+net, and a pattern that puts two different sources on one diffusion is refused. Gate stubs run up to Metal2 gate buses and diffusion stripes
 run down to Metal2 diffusion buses, all of one length in a row. A net with more than one bus gets a
 Metal3 trunk at the right. NMOS arrays sit in a closed p+ ring on VSS, and PMOS arrays in an n-well with
 a closed n+ ring on the declared well net.
+
+Rows may differ in drawn width, because a dummy takes one finger where a unit takes two. The ring and
+the trunks are placed beside the widest row. The ring is the array's only tie, so the layout writer
+refuses an array with any diffusion more than 20 um inside it (LU.a for PMOS, LU.b for NMOS). Such an
+array must be split, or drawn with fewer rows.
+
+## Regression set
+
+signoff/arrays.toml holds ten small arrays described in tests/cases/arrays.py, built by `make` beside the
+blocks. Four of them once failed DRC or LVS in a random probe (a dummy between units of one source, and
+rows of unequal width), and six cover minimum sizes, two rows, a dummy in mid-row and a PMOS on a
+declared well. The configuration runs DRC, LVS and extraction on all ten and a small bench
+(benches/arrays/ratio.sp) that checks the unit ratios of two of them after extraction. Two faults put the
+old bugs back, and both must fail LVS.
+
+The kit's KLayout deck purges a device whose four terminals share one net (an edge dummy on the rail),
+so a schematic compared with it goes through `kitlvs.purged` first. A dummy between two units keeps its
+gate on the rail and is not purged.
