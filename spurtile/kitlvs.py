@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from spurtile import netlist
+
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 TIME_LIMIT = 600
 
@@ -102,3 +104,12 @@ def purged(cdl):
             continue
         kept.append(line)
     return "\n".join(kept) + "\n"
+
+
+def match(array, gds, folder):
+    """Compare the drawn `gds` of `array` with its netlister CDL, purged as the deck purges."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cdl = folder / f"{array.name}.cdl"
+    cdl.write_text(purged(netlist.subcircuit(array, "cdl")))
+    return run(gds, array.name, folder / "run", cdl)

@@ -1,24 +1,21 @@
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from blocks.opamp import cells
-from spurtile import kitlvs, layout, mosarray, netlist, tech
+from spurtile import build, kitlvs, layout, mosarray, netlist, tech
 from spurtile.pattern import Device, MosArray
 
-sys.path.insert(0, str(Path(__file__).parent / "cases"))
-import arrays as regression  # noqa: E402
+regression = build.load(str(Path(__file__).parent / "cases" / "arrays.py"))
 
 
 def compare(array, folder):
     drawing = layout.new_layout()
     drawn = mosarray.draw(drawing, array)
-    gds, cdl = folder / f"{array.name}.gds", folder / f"{array.name}.cdl"
+    gds = folder / f"{array.name}.gds"
     layout.write_gds(drawing, drawn.cell, str(gds))
-    cdl.write_text(kitlvs.purged(netlist.subcircuit(array, "cdl")))
-    return kitlvs.run(gds, array.name, folder / "run", cdl)
+    return kitlvs.match(array, gds, folder)
 
 
 def nets(path):

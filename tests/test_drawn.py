@@ -1,6 +1,5 @@
 """The netlister's devices against fingers read back from the drawn geometry, without any extraction deck."""
 
-import sys
 from collections import Counter
 from pathlib import Path
 
@@ -8,11 +7,10 @@ import klayout.db as db
 import pytest
 
 from blocks.opamp import cells
-from spurtile import layout, mosarray, netlist, tech
+from spurtile import build, layout, mosarray, netlist, tech
 from spurtile.pattern import Device, MosArray
 
-sys.path.insert(0, str(Path(__file__).parent / "cases"))
-import arrays as regression  # noqa: E402
+regression = build.load(str(Path(__file__).parent / "cases" / "arrays.py"))
 
 
 class ReadError(AssertionError):

@@ -1,14 +1,12 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-import sys
-from pathlib import Path
-
-from spurtile import layout, mosarray, rings, tech
+from spurtile import build, layout, mosarray, rings, tech
 from spurtile.pattern import Device, MosArray, PatternError
 
-sys.path.insert(0, str(Path(__file__).parent / "cases"))
-import arrays as regression  # noqa: E402
+regression = build.load(str(Path(__file__).parent / "cases" / "arrays.py"))
 
 
 def draw(polarity="nmos", **changes):

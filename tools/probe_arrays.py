@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from spurtile import kitlvs, layout, mosarray, netlist, tech
-from spurtile.pattern import DUMMY, Device, MosArray, PatternError
+from spurtile.pattern import DUMMY, RAILS, Device, MosArray, PatternError
 
 ROOT = Path(__file__).resolve().parent.parent
 LETTERS = "ABC"
@@ -25,7 +25,7 @@ def grid(value):
 
 def draw_description(rng, index):
     polarity = rng.choice(["nmos", "pmos"])
-    rail = "VSS" if polarity == "nmos" else "VDD"
+    rail = RAILS[polarity]
     width = grid(rng.choice([0.3, rng.uniform(0.3, 1.0), rng.uniform(1.0, 10.0)]))
     length = grid(rng.choice([0.13, 10 ** rng.uniform(-0.88, 1.0)]))
     letters = LETTERS[:rng.randint(1, 3)]
@@ -70,11 +70,8 @@ def describe(array):
 
 
 def kit_match(array, folder):
-    gds, cdl = folder / "gds" / f"{array.name}.gds", folder / "kit" / f"{array.name}.cdl"
-    cdl.parent.mkdir(parents=True, exist_ok=True)
-    cdl.write_text(kitlvs.purged(netlist.subcircuit(array, "cdl")))
     try:
-        return kitlvs.run(gds, array.name, folder / "kit" / array.name, cdl).matched
+        return kitlvs.match(array, folder / "gds" / f"{array.name}.gds", folder / "kit" / array.name).matched
     except kitlvs.DeckError as error:
         return f"deck: {error}"
 
