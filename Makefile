@@ -2,7 +2,7 @@ PYTHON ?= python3
 BLOCKS := opamp
 CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
 
-.PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing
+.PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs picture
 
 all: layouts
 
@@ -19,6 +19,13 @@ characterise:
 check-sizing: layouts
 	$(PYTHON) -m spurtile.checks.offset_rule build/spice/opamp.spice
 
+check-klayout-lvs: layouts
+	$(PYTHON) -m spurtile.checks.klayout_lvs $(BLOCKS)
+
+# the datasheet's picture of the layout; doc/opamp_layout.png is committed
+picture: layouts
+	$(PYTHON) -m tools.picture build/gds/opamp.gds opamp --out doc/opamp_layout.png --width 1200
+
 test: layouts
 	$(PYTHON) -m pytest -q tests
 
@@ -31,7 +38,7 @@ pending:
 probe:
 	$(PYTHON) -m tools.probe_arrays --count 60 --seed 1 --out build/probe
 
-check: test check-sizing signoff
+check: test check-sizing check-klayout-lvs signoff
 
 clean:
 	rm -rf build

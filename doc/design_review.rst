@@ -51,7 +51,7 @@ Review of the plan
      - medium
      - The customer request asks for a match in the kit's KLayout LVS deck, but signoff runs LVS with Magic and Netgen, and the plan used KLayout only on patterns. The op-amp top cell would never have been checked with the KLayout deck.
      - make check-klayout-lvs runs the kit's KLayout LVS deck on every block's GDS against the netlister's SPICE.
-     - make check-klayout-lvs in CI. It does not exist yet and comes with op-amp layout, and it takes in the sampler when the sampler is built.
+     - make check-klayout-lvs in CI (spurtile/checks/klayout_lvs.py, tests in tests/test_klayout_lvs.py). It matches opamp.gds against opamp.cdl today and takes in the sampler when the sampler is built. The deck also purges an rppd segment whose two terminals and body share one net and a cap_cmim plate whose two terminals do, and spurtile.kitlvs.purged drops the same devices from the schematic.
    * - 8
      - high
      - A 15-minute op-amp run on 8 cores costs 120 core-minutes. On 2 cores that alone fills the 60 minutes of CI, before the sampler's transients, the pattern LVS runs and the faults. The offset fault as first planned repeated all 210 mismatch runs.

@@ -8,9 +8,8 @@ cap_cmim array, and Rc, an rppd string, run in series from the first-stage outpu
 sizes come from ``blocks/opamp/sizing.toml`` (see the sizing report, ``doc/sizing.rst``), and the
 netlist is written by spurtile's netlister from the description in ``blocks/opamp/cells.py``.
 
-The layout of the top cell does not exist yet, so every figure below is from the schematic. The
-input pair, mirror load, bias mirror and M6 arrays are drawn and pass DRC, LVS and extraction on
-their own.
+The top cell is drawn from the same description by ``blocks/opamp/floorplan.py``, and every figure
+below is measured on its extracted netlist, wire resistance included.
 
 Ports
 -----
@@ -69,7 +68,7 @@ Devices
    * - M8, M5, M7
      - sg13_lv_nmos
      - 20/8, 120/8, 240/8
-     - 1, 6 and 12 units of 2 x 10 um in one row mirrored about M8
+     - 1, 6 and 12 units of 2 x 10 um, a row mirrored about M8 and folded into two rows
      - 10, 60 and 120 uA
    * - Rc
      - rppd
@@ -79,8 +78,40 @@ Devices
    * - Cc
      - cap_cmim
      - 16 plates of 8 x 8
-     - 4 x 4 plates
+     - two rows of 8 plates
      - 1.55 pF
+
+Layout
+------
+
+.. image:: opamp_layout.png
+   :alt: layout of the op-amp top cell
+
+The bias mirror is folded into two rows along the bottom, with M8 at the right end of the upper row.
+Folding the row at M8 puts every unit of M5 and M7 over its mirror partner, so the two share their
+centroid in both directions. Above a 4 um routing channel stand the input pair, the mirror load, M6,
+Rc and Cc. Metal3 runs vertically and Metal4 horizontally between the arrays' own buses and trunks,
+and NC reaches Cc's top plates on TopMetal2. An outer p+ ring on VSS closes the cell, and the p+
+rings of the pair, the bias mirror and Rc are strapped to it on Metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - bounding box
+     - 194.98 x 68.00 um, 13,259 um2
+   * - pins
+     - INP and INN on Metal3 at the top edge, OUT and IBIAS on Metal3 at the bottom edge, VDD on a
+       Metal4 track, VSS on the outer ring (Metal1)
+   * - probed nets labelled
+     - N1, N2 (Metal4), TAIL (Metal3), NC (TopMetal2)
+   * - extracted wiring capacitance
+     - 878 fF over the whole cell
+   * - abstract
+     - ``lef/opamp.lef``, written by ``spurtile.lef`` from the GDS
+
+The picture is ``doc/opamp_layout.png``, drawn by ``make picture`` with the kit's layer properties.
 
 Specification
 -------------
@@ -88,86 +119,128 @@ Specification
 Every bench runs the op-amp into 2 pF with a 10 uA reference from VDD, both inputs at 0.6 V, at the
 seven corners of the specification (tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot). The
 worst figure over the corners is given with its corner. The offset is the mean plus and minus three
-sigma of 30 mismatch samples at each corner.
+sigma of 30 mismatch samples at each corner. The last column is the worst figure on the schematic,
+before the layout existed, for comparison.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst on the schematic
+     - Worst after extraction
      - Corner
+     - Schematic
    * - dc_gain
      - at least 60 dB
-     - 62.32 dB
+     - 62.11 dB
      - ff_hot
+     - 62.32 dB
    * - unity_gain_bandwidth
      - at least 20 MHz
-     - 23.74 MHz
+     - 23.91 MHz
      - ss_hot
+     - 23.74 MHz
    * - phase_margin
      - at least 55 deg
-     - 63.49 deg
+     - 60.36 deg
      - ff_cold
+     - 63.49 deg
    * - psrr_10k
      - at least 50 dB
-     - 64.29 dB
+     - 63.92 dB
      - ss_hot
+     - 64.29 dB
    * - offset
      - within 6 mV
+     - 3.71 mV
+     - ff_hot
      - -4.27 mV
-     - ss_hot
    * - systematic_offset
      - within 1 mV
+     - -0.092 mV
+     - ss_cold
      - -0.159 mV
-     - ss_hot
    * - input_range
      - within 2 mV
-     - -0.910 mV
+     - -0.900 mV
      - ss_hot, 0.4 V
+     - -0.910 mV
    * - supply_current
      - at most 250 uA
-     - 198.8 uA
+     - 198.2 uA
      - ff_hot
+     - 198.8 uA
 
-Stretch rows are printed and gate nothing. Four of them miss on the schematic.
+The extracted wiring costs about 3 degrees of phase margin at ff_cold, of which the wire resistance
+is about 2 (a run with capacitance alone gave 62.1 degrees). The sizing kept a 5 degree guard band
+for this, so the row is still met with 5.4 degrees to spare.
+
+Stretch rows are printed and gate nothing. Five of them miss.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst on the schematic
+     - Worst after extraction
      - Corner
    * - psrr_1m
      - at least 30 dB
-     - 26.81 dB (missed)
+     - 26.63 dB (missed)
      - ss_hot
    * - output_swing
      - at least 1.0 V
-     - 0.752 V (missed)
+     - 0.746 V (missed)
      - ss_hot
    * - input_noise_10k
      - at most 40 nV/sqrt(Hz)
-     - 126.2 nV/sqrt(Hz) (missed)
+     - 126.0 nV/sqrt(Hz) (missed)
      - ss_hot
    * - area
      - at most 3000 um2
-     - not measured, no top-cell layout
+     - 13,259 um2 (missed)
      -
    * - settling
      - at most 100 ns
-     - 48.8 ns
+     - 49.5 ns
      - ss_hot
    * - cmrr
      - at least 70 dB
-     - 58.52 dB (missed)
+     - 57.49 dB (missed)
      - ss_hot
 
 The noise at 10 kHz is flicker noise of the input pair and the mirror, whose gate areas (128 and
 30 um2) were chosen for bandwidth and offset. CMRR is limited by the tail source M5. At ss_hot its drain
 sits at its saturation voltage (0.226 V against 0.230 V) with the inputs at 0.6 V, so its output
-conductance nearly doubles there.
+conductance nearly doubles there. The area is set by the bias mirror (6,014 um2 with its ring, 19
+units of 20/8 um) and Cc (2,354 um2 for 1.55 pF), which together already exceed the 3,000 um2 row.
 
-All figures come from ``signoff run signoff/opamp.toml`` at commit affc6d5 (its CI run under
-``.ci/run``), read from its spec/table.md (items ROW/schematic).
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Must fail
+     - Result after extraction
+   * - swap_fingers
+     - lvs of opamp_pair
+     - caught
+   * - halve_m6_offset
+     - systematic_offset
+     - caught
+   * - halve_m6_sizing
+     - make check-sizing
+     - caught
+   * - halve_m6_phase
+     - phase_margin
+     - survives: the worst phase margin rises from 60.36 to 63.01 degrees, and the row stays on the
+       pending list
+   * - delete_rc
+     - phase_margin
+     - caught, 39.8 degrees at ff_cold
+
+The figures after extraction come from ``signoff run signoff/opamp.toml`` at commit COMMIT (its CI run
+under ``.ci/run``), read from its spec/table.md and the loop logs of its fault runs. The schematic
+column comes from the same command at commit affc6d5, before the layout existed.

@@ -1,6 +1,6 @@
 """A block: arrays joined by named nets, netlisted as one subcircuit over its arrays' own."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 
 class BlockError(ValueError):
@@ -16,9 +16,12 @@ class Instance:
 
 @dataclass
 class Block:
+    """`pins` gives each port's LEF direction and use, such as {"VDD": ("INOUT", "POWER")}."""
+
     name: str
     ports: list
     instances: list
+    pins: dict = field(default_factory=dict)
 
     def __post_init__(self):
         names = [instance.name for instance in self.instances]
@@ -34,6 +37,8 @@ class Block:
             if missing or extra:
                 raise BlockError(f"{self.name}: instance {instance.name} of {instance.cell.name} "
                                  f"leaves {missing} open and names {extra}, which are not ports")
+        if self.pins and list(self.pins) != list(self.ports):
+            raise BlockError(f"{self.name}: pins {list(self.pins)} are not the ports {self.ports} in order")
         used = {net for instance in self.instances for net in instance.nets.values()}
         for port in self.ports:
             if port not in used:

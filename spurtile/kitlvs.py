@@ -76,13 +76,59 @@ def run(gds, topcell, folder, netlist=None, options=()):
     return Result(outcome[-1] == "PASS", extracted, log)
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+PASSIVE_NODES = {"r": 3, "c": 2}
+
+
+def _number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise RuntimeError(f"cannot read the number {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def _passive(line):
+    """(class, parameters) of an extracted rppd or cap_cmim line, W and L in um."""
+    words = line.split()
+    nodes = PASSIVE_NODES[words[0][0].lower()]
+    if len(words) < nodes + 2 or "=" in "".join(words[1:nodes + 2]):
+        raise RuntimeError(f"{words[0]}: a {words[0][0].upper()} line needs {nodes} nodes and a model: {line!r}")
+    parameters = {}
+    for word in words[nodes + 2:]:
+        key, _, value = word.partition("=")
+        if not value:
+            raise RuntimeError(f"{words[0]}: parameter {word!r} has no value")
+        parameters[key.upper()] = _number(value)
+    for key in ("W", "L"):
+        if key not in parameters:
+            raise RuntimeError(f"{words[0]}: no {key} on {line!r}")
+        parameters[key] *= 1e6
+    return words[nodes + 1].lower(), parameters
+
+
 def read_devices(path):
     """(class, parameters) of each device in an extracted netlist; lengths in um.
 
-    Devices are counted once per circuit, not once per placement, which suits flat cells only."""
+    Devices are counted once per circuit, not once per placement, which suits flat cells only. The
+    deck writes rppd and cap_cmim as R and C lines with a model and no value, which KLayout's own
+    reader refuses, so we read those lines here and pass the rest to it."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, rest = [], []
+    for line in lines:
+        if line[:1].lower() in PASSIVE_NODES:
+            found.append(_passive(line))
+        else:
+            rest.append(line)
+
+    others = Path(path).with_suffix(".mos.cir")
+    others.write_text("\n".join(rest) + "\n")
     netlist = db.Netlist()
-    netlist.read(str(path), db.NetlistSpiceReader())
-    found = []
+    netlist.read(str(others), db.NetlistSpiceReader())
     for circuit in netlist.each_circuit():
         for device in circuit.each_device():
             parameters = {definition.name: device.parameter(definition.name)
@@ -92,15 +138,19 @@ def read_devices(path):
 
 
 def purged(cdl):
-    """A CDL netlist less the MOS devices whose four terminals sit on one net.
+    """A CDL netlist less the devices whose terminals all sit on one net: four for a MOS device, two
+    and the body for an rppd segment, two for a cap_cmim plate.
 
-    The kit's deck purges those devices from the layout side (an edge dummy on the rail), so a schematic
-    compared with it must leave them out too. A dummy between two units, with its diffusions on the
-    shared source and its gate on the rail, is kept by the deck."""
+    The kit's deck purges those devices from the layout side (an edge dummy on the rail, a dummy
+    segment on the body net, a dummy plate), so a schematic compared with it must leave them out too.
+    A dummy between two units, with its diffusions on the shared source and its gate on the rail, is
+    kept by the deck, and so is a dummy segment on a net other than its body."""
+    terminals = {"m": 4, "r": 3, "c": 2}
     kept = []
     for line in cdl.splitlines():
         words = line.split()
-        if line[:1] in "Mm" and len(words) > 5 and len(set(words[1:5])) == 1:
+        count = terminals.get(line[:1].lower())
+        if count and len(words) > count + 1 and len(set(words[1:count + 1])) == 1:
             continue
         kept.append(line)
     return "\n".join(kept) + "\n"
@@ -111,5 +161,5 @@ def match(array, gds, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cdl = folder / f"{array.name}.cdl"
-    cdl.write_text(purged(netlist.subcircuit(array, "cdl")))
+    cdl.write_text(purged(netlist.text(array, "cdl")))
     return run(gds, array.name, folder / "run", cdl)

@@ -68,7 +68,7 @@ class Canvas:
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
             labels = info.datatype in (tech.PIN_DATATYPE, tech.TEXT_DATATYPE)
-            if labels or (info.layer, info.datatype) in (tech.CONT, tech.VIA1, tech.VIA2):
+            if labels or (info.layer, info.datatype) in (tech.CONT, tech.VMIM, *tech.CUTS):
                 continue
             shapes = self.cell.shapes(index)
             merged = db.Region(shapes)

@@ -38,6 +38,7 @@ class Drawn:
     ring: object = None
     units: list = field(default_factory=list)
     activ: list = field(default_factory=list)
+    span: tuple = (0, 0)
 
     @property
     def cell(self):
@@ -122,10 +123,21 @@ def draw(layout, array, ring=True):
         first = drawn.buses[0]
         canvas.box(tech.PSD, -margin_x, bottom_edge - margin_y, activ_right + margin_x, first.y + BUS // 2 + margin_y)
 
+    kind = "psub" if array.polarity == "nmos" else "nwell"
+    return close(drawn, array, activ_right, bottom_edge, kind if ring else None, array.well)
+
+
+def close(drawn, array, right_edge, bottom_edge, ring_kind, ring_net):
+    """Trunks, the guard ring and the Metal2 buses of a drawn array, then its port labels.
+
+    Every net with more than one bus gets a Metal3 trunk at the right, buses of the ring's net reach
+    over the ring, and each other port is labelled on its first bus. `ring_kind` None draws no ring."""
+    canvas = drawn.canvas
+
     # trunks on Metal3 for nets that have more than one bus
     nets = list(dict.fromkeys(bus.net for bus in drawn.buses))
     trunk_nets = [net for net in nets if sum(bus.net == net for bus in drawn.buses) > 1]
-    x = activ_right + TRUNK_GAP
+    x = right_edge + TRUNK_GAP
     for net in trunk_nets:
         centre = x + BUS // 2
         ys = [bus.y for bus in drawn.buses if bus.net == net]
@@ -135,19 +147,20 @@ def draw(layout, array, ring=True):
         drawn.trunks[net] = centre
         x += BUS + BUS_GAP
     bus_left = -TRUNK_GAP
-    bus_right = x - BUS_GAP if trunk_nets else activ_right + TRUNK_GAP
+    bus_right = x - BUS_GAP if trunk_nets else right_edge + TRUNK_GAP
+    drawn.span = (bus_left, bus_right)
 
     # content box, then the ring, then buses of the ring's net reach over it
     top_edge = max(bus.y for bus in drawn.buses) + BUS // 2
     content = (bus_left, bottom_edge, bus_right, top_edge)
+    ring = ring_kind is not None
     if ring:
-        kind = "psub" if array.polarity == "nmos" else "nwell"
-        drawn.ring = rings.draw(canvas, kind, array.well, content)
+        drawn.ring = rings.draw(canvas, ring_kind, ring_net, content)
         _check_tie_reach(array, drawn)
         centre = drawn.ring.centre
     for bus in drawn.buses:
         left, right = bus_left, bus_right
-        if ring and bus.net == array.well:
+        if ring and bus.net == ring_net:
             left, right = centre[0] - rings.WIDTH // 2, centre[2] + rings.WIDTH // 2
             canvas.via1(centre[0], bus.y)
             canvas.via1(centre[2], bus.y)
@@ -155,7 +168,7 @@ def draw(layout, array, ring=True):
 
     # one label per port on its first bus, the ring's net on the ring
     for net in array.ports:
-        if ring and net == array.well:
+        if ring and net == ring_net:
             continue
         bus = next((bus for bus in drawn.buses if bus.net == net), None)
         if bus is None:

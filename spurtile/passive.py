@@ -45,7 +45,10 @@ class PassiveArray:
             nets = []
             for device in self.devices.values():
                 nets += list(_terminals(device))
-            nets += [self.dummy, self.body] if self.kind == "rppd" else [self.dummy]
+            if DUMMY in self.letters():
+                nets.append(self.dummy)
+            if self.kind == "rppd":
+                nets.append(self.body)
             self.ports = list(dict.fromkeys(nets))
 
     @property
@@ -73,6 +76,8 @@ def validate(array):
     minimum = tech.RPPD_MIN_WIDTH if array.kind == "rppd" else tech.CMIM_MIN_SIDE
     if min(array.width, array.length) < minimum - 1e-9:
         _fail(array, f"unit {array.width} x {array.length} um is below the {minimum} um minimum")
+    if array.kind == "cap_cmim" and array.width * array.length < tech.MIM_F - 1e-9:
+        _fail(array, f"plate {array.width} x {array.length} um is below the {tech.MIM_F} um2 of MIM.f")
     for name, value in (("width", array.width), ("length", array.length)):
         if abs(round(value / tech.GRID) * tech.GRID - value) > 1e-9:
             _fail(array, f"{name} {value} um is off the {tech.GRID} um grid")

@@ -149,5 +149,8 @@ def default_ports(array):
     nets = []
     for device in array.devices.values():
         nets += [device.gate, device.drain, device.source]
-    nets += [array.dummy, array.well]
+    # the dummy net has a bus only where a dummy is drawn
+    if any(DUMMY in row for row in array.pattern):
+        nets.append(array.dummy)
+    nets.append(array.well)
     return list(dict.fromkeys(net for net in nets if net))

@@ -21,18 +21,37 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+VIA4 = (66, 0)
 SALBLOCK = (28, 0)
 NWELL = (31, 0)
 MIM = (36, 0)
 METAL5 = (67, 0)
+METAL5_PIN = (67, 2)
+METAL5_TEXT = (67, 25)
 EXTBLOCK = (111, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
 POLYRES = (128, 0)
 VMIM = (129, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_PIN = (134, 2)
+TOPMETAL2_TEXT = (134, 25)
 
-PIN = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN}
-TEXT = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT}
+PIN = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN, METAL5: METAL5_PIN,
+       TOPMETAL1: TOPMETAL1_PIN, TOPMETAL2: TOPMETAL2_PIN}
+TEXT = {METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT, METAL5: METAL5_TEXT,
+        TOPMETAL1: TOPMETAL1_TEXT, TOPMETAL2: TOPMETAL2_TEXT}
+
+# metals from the bottom up, and the cut between each metal and the next
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+CUTS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2]
 
 # devices of the kit that the netlister may name
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -102,6 +121,32 @@ RING_PSD = 0.10       # pSD beyond the p+ ring, over PSD_C1
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
-# passive units
+# TopVia1, TopVia2 and the top metals
+TV1_A = 0.42
+TV1_B = 0.42
+TV1_C = 0.10          # Metal5 enclosure
+TV1_D = 0.42          # TopMetal1 enclosure
+TM1_A = 1.64
+TM1_B = 1.64
+TV2_A = 0.90
+TV2_B = 1.06
+TV2_C = 0.50          # TopMetal1 enclosure
+TV2_D = 0.50          # TopMetal2 enclosure
+TM2_A = 2.00
+TM2_B = 2.00
+
+# rppd
 RPPD_MIN_WIDTH = 0.5  # Rppd.a
+RPPD_B = 0.18         # pSD enclosure of GatPoly
+RPPD_C = 0.20         # SalBlock space to Cont, exactly
+RPPD_D = 0.18         # EXTBlock enclosure of GatPoly
+SAL_B = 0.42
+SAL_C = 0.20          # SalBlock extension over GatPoly
+
+# MIM
 CMIM_MIN_SIDE = 1.14  # MIM.a
+MIM_B = 0.60
+MIM_C = 0.60          # Metal5 enclosure
+MIM_D = 0.36          # MIM enclosure of TopVia1
+MIM_E = 0.60          # TopMetal1 space to MIM
+MIM_F = 1.30          # least area of one plate, um2

@@ -1,4 +1,4 @@
-# Draws the kit's own two-finger MOS PCells side by side in one top cell, for tests/test_units.py.
+# Draws the kit's own PCells side by side in one top cell, for tests/test_units.py.
 
 import json
 import os
@@ -44,14 +44,15 @@ def wiring(cell, shift):
 
 
 x = 0
-for device, width, length in json.loads(os.environ["KIT_CASES"]):
-    cell = layout.create_cell(device, LIBRARY, {"w": width, "l": length, "ng": "2"})
+for device, parameters in json.loads(os.environ["KIT_CASES"]):
+    cell = layout.create_cell(device, LIBRARY, parameters)
     if cell is None:
         raise RuntimeError(f"library {LIBRARY} has no PCell {device}; check KLAYOUT_PATH")
     box = cell.bbox()
     shift = pya.Vector(x - box.left, -box.bottom)
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(shift)))
-    wiring(cell, shift)
+    if "ng" in parameters:
+        wiring(cell, shift)
     x += box.width() + SPACING
 
 # The deck merges fingers only within one circuit, so the PCells must not stay subcells.

@@ -12,7 +12,7 @@ regression = build.load(str(Path(__file__).parent / "cases" / "arrays.py"))
 
 def compare(array, folder):
     drawing = layout.new_layout()
-    drawn = mosarray.draw(drawing, array)
+    drawn = build.draw(drawing, array)
     gds = folder / f"{array.name}.gds"
     layout.write_gds(drawing, drawn.cell, str(gds))
     return kitlvs.match(array, gds, folder)
@@ -114,3 +114,12 @@ def test_gds_named_apart_from_its_cell(tmp_path):
     result = kitlvs.run(gds, "boost", tmp_path / "run")
     assert result.extracted.name == "sampler_extracted.cir"
     assert {device[0] for device in result.devices()} == {"sg13_lv_pmos"}
+
+
+def test_purged_drops_passives_only_with_every_terminal_on_one_net():
+    cdl = ("RD1 VSS VSS VSS rppd w=1u l=4u b=0\n"
+           "RD2 GUARD GUARD VSS rppd w=1u l=4u b=0\n"
+           "CD1 VSS VSS cap_cmim w=8u l=8u\n"
+           "CD2 T VSS cap_cmim w=8u l=8u\n")
+    kept = kitlvs.purged(cdl).split()
+    assert "RD1" not in kept and "CD1" not in kept and "RD2" in kept and "CD2" in kept

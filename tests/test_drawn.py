@@ -71,7 +71,9 @@ def drawn(array):
     return mosarray.draw(layout.new_layout(), array)
 
 
-DESCRIPTIONS = {**regression.ARRAYS, **cells.ARRAYS}
+# finger readback is for MOS arrays; the passive ones are held to the kit's deck in test_arrays
+DESCRIPTIONS = {name: describe for name, describe in {**regression.ARRAYS, **cells.ARRAYS}.items()
+                if isinstance(describe(), MosArray)}
 
 
 @pytest.mark.parametrize("name", sorted(DESCRIPTIONS))

@@ -1,9 +1,11 @@
 """Resistor and capacitor arrays, the block netlister, and the op-amp's pattern generators."""
 
+from pathlib import Path
+
 import pytest
 
 from blocks.opamp import cells
-from spurtile import netlist
+from spurtile import build, netlist
 from spurtile.block import Block, BlockError, Instance
 from spurtile.passive import Capacitor, PassiveArray, Resistor
 from spurtile.pattern import Device, MosArray, PatternError
@@ -163,3 +165,29 @@ def test_opamp_description_from_the_committed_sizing():
     assert text.count("cap_cmim") == sizing["cc"]["plates"]
     assert block.ports == ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
     assert " m=" not in text
+
+
+# plates and segments at the limits
+
+def test_plate_below_mim_area_is_refused():
+    regression = build.load(str(Path(__file__).parent / "cases" / "arrays.py"))
+    with pytest.raises(PatternError, match="MIM.f"):
+        regression.REFUSED["square_minimum_cmim"]()
+
+
+def test_plate_just_over_mim_area_is_taken():
+    array = PassiveArray(name="cap", kind="cap_cmim", width=1.14, length=1.145, pattern=["C"],
+                         devices={"C": Capacitor("C1", top="T", bottom="B")})
+    assert array.ports == ["T", "B"]
+
+
+def test_resistor_ports_keep_the_body_without_dummies():
+    assert resistor(["RR"]).ports == ["A", "B", "VSS"]
+
+
+@pytest.mark.parametrize("counts", [{"B": 6, "C": 12}, {"B": 2, "C": 2}, {"B": 8, "C": 2}])
+def test_folded_rows_stack_mirror_partners(counts):
+    first, second = cells.folded_rows("A", counts)
+    assert len(first) == len(second) and first[-1] == "A" and second[-1] == "D"
+    assert first[:-1] == second[:-1]
+    assert all((first + second).count(letter) == count for letter, count in counts.items())

@@ -86,3 +86,14 @@ def test_build_refuses_a_cell_name_twice(tmp_path):
     with pytest.raises(ValueError, match="already taken"):
         build.main(["tests/cases/arrays.py", "tests/cases/arrays.py", "--out", str(tmp_path)])
     assert not any(tmp_path.rglob("*.*"))
+
+
+def test_dummy_net_is_a_port_only_where_a_dummy_is_drawn():
+    # probe seed 1 once drew four dummy-free PMOS rows on a declared dummy net, and the writer
+    # looked for that net's bus
+    plain = MosArray(name="p", polarity="pmos", width=1.0, length=0.13, pattern=["A", "A"],
+                     devices={"A": Device("MA", drain="NA", gate="G", source="SA")}, well="TOP", dummy="VDD")
+    assert plain.ports == ["G", "NA", "SA", "TOP"]
+    dummied = MosArray(name="p", polarity="pmos", width=1.0, length=0.13, pattern=["DAD"],
+                       devices={"A": Device("MA", drain="NA", gate="G", source="SA")}, well="TOP", dummy="VDD")
+    assert dummied.ports == ["G", "NA", "SA", "VDD", "TOP"]

@@ -1,4 +1,4 @@
-# spurtile's two-finger MOS unit against the kit's own PCell, both extracted by the kit's LVS deck.
+# spurtile's units against the kit's own PCells, both extracted by the kit's LVS deck.
 
 import json
 import os
@@ -10,19 +10,23 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from spurtile import kitlvs, layout, mosarray, tech
+from spurtile import build, kitlvs, layout, tech
 from spurtile.layout import nm
+from spurtile.passive import Capacitor, PassiveArray, Resistor
 from spurtile.pattern import Device, MosArray
 
 KIT_SCRIPT = Path(__file__).with_name("kit_pcell.py")
 SPACING = nm(10.0)
 TIME_LIMIT = 300
 
-# finger width and length in um
+# finger width and length in um, or a resistor segment's and a MIM plate's width and length
 SIZES = {
     "nmos": [(1.0, 0.13), (2.0, 1.0), (5.0, 8.0)],
     "pmos": [(1.0, 0.13), (2.0, 1.0), (5.0, 1.0)],
+    "rppd": [(0.5, 0.5), (1.0, 4.0), (2.0, 12.5)],
+    "cap_cmim": [(1.14, 1.145), (8.0, 8.0), (20.0, 6.5)],
 }
+KIT_NAMES = {"rppd": "rppd", "cap_cmim": "cmim"}
 
 CLEAN_NETLIST = """\
 * Extracted by KLayout with SG13G2 LVS runset on : 01/01/2026 00:00
@@ -52,8 +56,22 @@ def compare(drawn, reference, names=("spurtile", "kit")):
     return differences
 
 
-def expected(polarity, sizes):
-    return [(tech.DEVICES[polarity], {"W": 2 * width, "L": length}) for width, length in sizes]
+def expected(kind, sizes):
+    if kind in KIT_NAMES:
+        return [(kind, {"W": width, "L": length}) for width, length in sizes]
+    return [(tech.DEVICES[kind], {"W": 2 * width, "L": length}) for width, length in sizes]
+
+
+def unit(kind, index, width, length):
+    name = f"unit_{kind}_{index}"
+    if kind == "rppd":
+        return PassiveArray(name=name, kind=kind, width=width, length=length, pattern=["R"],
+                            devices={"R": Resistor("R1", plus="A", minus="B")})
+    if kind == "cap_cmim":
+        return PassiveArray(name=name, kind=kind, width=width, length=length, pattern=["C"],
+                            devices={"C": Capacitor("C1", top="A", bottom="B")})
+    return MosArray(name=name, polarity=kind, width=width, length=length, pattern=["A"],
+                    devices={"A": Device("M1", drain="D", gate="G", source="S")})
 
 
 # layouts
@@ -65,9 +83,7 @@ def draw_units(polarity, sizes, folder):
     top = drawing.create_cell(top_name)
     x = 0
     for index, (width, length) in enumerate(sizes):
-        array = MosArray(name=f"unit_{polarity}_{index}", polarity=polarity, width=width, length=length,
-                         pattern=["A"], devices={"A": Device("M1", drain="D", gate="G", source="S")})
-        cell = mosarray.draw(drawing, array, ring=True).cell
+        cell = build.draw(drawing, unit(polarity, index, width, length)).cell
         box = cell.bbox()
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x - box.left, -box.bottom))))
         x += box.width() + SPACING
@@ -88,7 +104,11 @@ def draw_kit(polarity, sizes, folder):
 
     top_name = f"kit_{polarity}"
     gds = folder / f"{top_name}.gds"
-    cases = [(polarity, f"{2 * width:g}u", f"{length:g}u") for width, length in sizes]
+    if polarity in KIT_NAMES:
+        cases = [(KIT_NAMES[polarity], {"w": f"{width:g}u", "l": f"{length:g}u"} | ({"b": 0} if polarity == "rppd" else {}))
+                 for width, length in sizes]
+    else:
+        cases = [(polarity, {"w": f"{2 * width:g}u", "l": f"{length:g}u", "ng": "2"}) for width, length in sizes]
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(root, "ihp-sg13g2/libs.tech/klayout")),
                        KIT_TOP=top_name, KIT_GDS=str(gds), KIT_CASES=json.dumps(cases))
     done = subprocess.run([program, "-zz", "-r", str(KIT_SCRIPT)], env=environment, cwd=folder,

@@ -12,7 +12,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spurtile import kitlvs, layout, mosarray, netlist, tech
+from spurtile import build, kitlvs, layout, netlist, tech
+from spurtile.passive import Capacitor, PassiveArray, Resistor
 from spurtile.pattern import DUMMY, RAILS, Device, MosArray, PatternError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,8 +24,51 @@ def grid(value):
     return round(round(value / tech.GRID) * tech.GRID, 3)
 
 
+def random_pattern(rng, letters, rows, columns):
+    pattern = []
+    for _ in range(rows):
+        while True:
+            text = "".join(rng.choice(letters + DUMMY * 2) for _ in range(columns))
+            if any(letter != DUMMY for letter in text):
+                break
+        pattern.append(text)
+    for letter in letters:
+        if not any(letter in text for text in pattern):
+            row = rng.randrange(rows)
+            column = rng.randrange(columns)
+            pattern[row] = pattern[row][:column] + letter + pattern[row][column + 1:]
+    return pattern
+
+
+def draw_passive(rng, index, kind):
+    letters = LETTERS[:rng.randint(1, 3)]
+    rows = rng.randint(1, 3)
+    columns = rng.randint(len(letters), 8)
+    pattern = random_pattern(rng, letters, rows, columns)
+    used = {letter for text in pattern for letter in text}
+    nets = ["A", "B", "C", "VSS"]
+    devices = {}
+    for letter in letters:
+        if letter not in used:
+            continue
+        first, second = rng.sample(nets, 2)
+        name = f"{'R' if kind == 'rppd' else 'C'}{letter}"
+        devices[letter] = Resistor(name, first, second) if kind == "rppd" else Capacitor(name, first, second)
+    if kind == "rppd":
+        width = grid(rng.choice([0.5, rng.uniform(0.5, 4.0)]))
+        length = grid(rng.choice([0.5, rng.uniform(0.5, 20.0)]))
+    else:
+        width = grid(rng.choice([1.14, rng.uniform(1.14, 20.0)]))
+        length = grid(rng.choice([1.145, rng.uniform(1.14, 20.0)]))
+    return PassiveArray(name=f"probe_{index:03d}", kind=kind, width=width, length=length, pattern=pattern,
+                        devices=devices, dummy=rng.choice(["VSS", "VSS", "GUARD"]))
+
+
 def draw_description(rng, index):
-    polarity = rng.choice(["nmos", "pmos"])
+    kind = rng.choice(["nmos", "pmos", "nmos", "pmos", "rppd", "cap_cmim"])
+    if kind in ("rppd", "cap_cmim"):
+        return draw_passive(rng, index, kind)
+    polarity = kind
     rail = RAILS[polarity]
     width = grid(rng.choice([0.3, rng.uniform(0.3, 1.0), rng.uniform(1.0, 10.0)]))
     length = grid(rng.choice([0.13, 10 ** rng.uniform(-0.88, 1.0)]))
@@ -45,18 +89,7 @@ def draw_description(rng, index):
         well = "TOP"
         dummy = rng.choice(["", "TOP"])
 
-    pattern = []
-    for _ in range(rows):
-        while True:
-            text = "".join(rng.choice(letters + DUMMY * 2) for _ in range(columns))
-            if any(letter != DUMMY for letter in text):
-                break
-        pattern.append(text)
-    for letter in letters:
-        if not any(letter in text for text in pattern):
-            row = rng.randrange(rows)
-            column = rng.randrange(columns)
-            pattern[row] = pattern[row][:column] + letter + pattern[row][column + 1:]
+    pattern = random_pattern(rng, letters, rows, columns)
     used = {letter for text in pattern for letter in text}
     devices = {letter: device for letter, device in devices.items() if letter in used}
     return MosArray(name=f"probe_{index:03d}", polarity=polarity, width=width, length=length, pattern=pattern,
@@ -64,6 +97,10 @@ def draw_description(rng, index):
 
 
 def describe(array):
+    if isinstance(array, PassiveArray):
+        return {"name": array.name, "kind": array.kind, "width": array.width, "length": array.length,
+                "pattern": array.pattern, "dummy": array.dummy,
+                "devices": {letter: list(vars(device).values()) for letter, device in array.devices.items()}}
     return {"name": array.name, "polarity": array.polarity, "width": array.width, "length": array.length,
             "pattern": array.pattern, "well": array.well, "dummy": array.dummy,
             "devices": {letter: [d.drain, d.gate, d.source] for letter, d in array.devices.items()}}
@@ -111,7 +148,7 @@ def main(argv=None):
         try:
             array = draw_description(rng, index)
             drawing = layout.new_layout()
-            drawn = mosarray.draw(drawing, array)
+            drawn = build.draw(drawing, array)
         except PatternError:
             refused += 1
             continue

@@ -3,12 +3,15 @@
 import tomllib
 from pathlib import Path
 
+from blocks.opamp import floorplan
 from spurtile.block import Block, Instance
 from spurtile.passive import Capacitor, PassiveArray, Resistor
-from spurtile.pattern import Device, MosArray
+from spurtile.pattern import DUMMY, Device, MosArray
 
 SIZING = Path(__file__).with_name("sizing.toml")
-PORTS = ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"]
+PINS = {"INP": ("INPUT", "ANALOG"), "INN": ("INPUT", "ANALOG"), "OUT": ("OUTPUT", "ANALOG"),
+        "IBIAS": ("INPUT", "ANALOG"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+PORTS = list(PINS)
 
 
 def read_sizing(path=SIZING):
@@ -43,6 +46,17 @@ def mirror_row(centre, counts):
         raise ValueError(f"counts {counts} must be even to mirror about {centre}")
     side = spread(half)
     return "D" + side[::-1] + centre + side + "D"
+
+
+def folded_rows(centre, counts):
+    """The mirrored row folded at its centre letter into two rows of equal columns.
+
+    The second row is the right half read back, so every unit stands over its mirror partner and
+    both rows hold each letter in the same columns. The centre letter ends the first row over a
+    dummy."""
+    row = mirror_row(centre, counts)
+    middle = len(row) // 2
+    return [row[:middle + 1], row[middle + 1:][::-1] + DUMMY]
 
 
 def pair(sizing=None):
@@ -84,7 +98,7 @@ def bias(sizing=None):
         raise ValueError("the bias row is mirrored about a single reference unit")
     return MosArray(
         name="opamp_bias", polarity="nmos", width=size["finger"], length=size["length"],
-        pattern=[mirror_row("A", {"B": size["tail_units"], "C": size["sink_units"]})],
+        pattern=folded_rows("A", {"B": size["tail_units"], "C": size["sink_units"]}),
         devices={"A": Device("M8", drain="IBIAS", gate="IBIAS", source="VSS"),
                  "B": Device("M5", drain="TAIL", gate="IBIAS", source="VSS"),
                  "C": Device("M7", drain="OUT", gate="IBIAS", source="VSS")},
@@ -104,7 +118,8 @@ def rc(sizing=None):
 def cc(sizing=None):
     sizing = sizing or read_sizing()
     size = sizing["cc"]
-    columns = next(count for count in (4, 3, 2, 1) if size["plates"] % count == 0)
+    # two rows of plates, so that Cc is no taller than the pair beside it
+    columns = next(count for count in (8, 6, 4, 3, 2, 1) if size["plates"] % count == 0)
     return PassiveArray(
         name="opamp_cc", kind="cap_cmim", width=size["side"], length=size["side"],
         pattern=["C" * columns] * (size["plates"] // columns),
@@ -121,9 +136,10 @@ def opamp(sizing=None):
         Instance("BIAS", bias(sizing), {net: net for net in ["IBIAS", "TAIL", "OUT", "VSS"]}),
         Instance("RC", rc(sizing), {"N2": "N2", "NC": "NC", "VSS": "VSS"}),
         Instance("CC", cc(sizing), {"NC": "NC", "OUT": "OUT"}),
-    ])
+    ], PINS)
 
 
-# drawn cells, and cells that are netlisted only until their layout exists
-ARRAYS = {"opamp_pair": pair, "opamp_load": load, "opamp_bias": bias, "opamp_m6": m6}
-SCHEMATICS = {"opamp_rc": rc, "opamp_cc": cc, "opamp": opamp}
+# drawn arrays, and the top cell with its floorplan
+ARRAYS = {"opamp_pair": pair, "opamp_load": load, "opamp_bias": bias, "opamp_m6": m6, "opamp_rc": rc,
+          "opamp_cc": cc}
+BLOCKS = {"opamp": (opamp, floorplan.draw)}

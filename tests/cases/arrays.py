@@ -1,5 +1,6 @@
 """Array descriptions of the regression set in signoff/arrays.toml."""
 
+from spurtile.passive import Capacitor, PassiveArray, Resistor
 from spurtile.pattern import Device, MosArray
 
 
@@ -78,9 +79,49 @@ def boost_pmos():
         well="TOP", dummy="TOP")
 
 
+def undummied_pmos():
+    return MosArray(
+        name="undummied_pmos", polarity="pmos", width=9.675, length=0.13, pattern=["A", "A", "A", "A"],
+        devices={"A": Device("MA", drain="NA", gate="G", source="SA")}, well="TOP", dummy="VDD")
+
+
+def minimum_rppd():
+    return PassiveArray(
+        name="minimum_rppd", kind="rppd", width=0.5, length=0.5, pattern=["DRSRSD"],
+        devices={"R": Resistor("RA", plus="A", minus="B"), "S": Resistor("RB", plus="C", minus="D")})
+
+
+def two_row_rppd():
+    return PassiveArray(
+        name="two_row_rppd", kind="rppd", width=2.0, length=6.0, pattern=["DRRSD", "DSDRD"],
+        devices={"R": Resistor("RA", plus="A", minus="B"), "S": Resistor("RB", plus="B", minus="VSS")},
+        dummy="GUARD")
+
+
+def minimum_cmim():
+    return PassiveArray(
+        name="minimum_cmim", kind="cap_cmim", width=1.14, length=1.145, pattern=["CCC"],
+        devices={"C": Capacitor("C1", top="T", bottom="B")})
+
+
+def narrow_cmim():
+    # probe seed 1 drew these 1.14 um wide plates once with their only Vmim column cut off from the strap
+    return PassiveArray(
+        name="narrow_cmim", kind="cap_cmim", width=1.14, length=5.635, pattern=["BBD", "BAB", "DAB"],
+        devices={"A": Capacitor("CA", top="C", bottom="VSS"), "B": Capacitor("CB", top="VSS", bottom="C")},
+        dummy="GUARD")
+
+
+def two_row_cmim():
+    return PassiveArray(
+        name="two_row_cmim", kind="cap_cmim", width=4.0, length=12.0, pattern=["DABD", "DBAD"],
+        devices={"A": Capacitor("CA", top="TA", bottom="B"), "B": Capacitor("CB", top="TB", bottom="TA")})
+
+
 ARRAYS = {describe.__name__: describe for describe in (
     dummy_between_pmos, dummy_between_nmos, three_device_nmos, three_row_pmos, minimum_nmos, minimum_pmos,
-    two_row_nmos, two_row_pmos, dummy_middle_nmos, boost_pmos)}
+    two_row_nmos, two_row_pmos, dummy_middle_nmos, boost_pmos, undummied_pmos, minimum_rppd, two_row_rppd,
+    minimum_cmim, narrow_cmim, two_row_cmim)}
 
 
 def tall_wide_pmos():
@@ -90,6 +131,13 @@ def tall_wide_pmos():
                  "B": Device("MB", drain="NB", gate="GB", source="VDD")})
 
 
+def square_minimum_cmim():
+    return PassiveArray(
+        name="square_minimum_cmim", kind="cap_cmim", width=1.14, length=1.14, pattern=["CCC"],
+        devices={"C": Capacitor("C1", top="T", bottom="B")})
+
+
 # Descriptions that the compiler must refuse. tall_wide_pmos was drawn once with its middle rows
-# 30 um from the ring, and the kit's deck flagged LU.a there.
-REFUSED = {"tall_wide_pmos": tall_wide_pmos}
+# 30 um from the ring, and the kit's deck flagged LU.a there. square_minimum_cmim was drawn once
+# with MIM.a plates of 1.14 um, whose 1.2996 um2 falls short of MIM.f.
+REFUSED = {"tall_wide_pmos": tall_wide_pmos, "square_minimum_cmim": square_minimum_cmim}

@@ -1,0 +1,371 @@
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from spurtile import lef
+
+ROOT = Path(__file__).resolve().parent.parent
+PORTS = [("OUT", "OUTPUT", "SIGNAL"), ("IN", "INPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
+NUMBER = re.compile(r"-?\d+\.\d{3}")
+
+
+def labelled(layout, cell, metal, name, box, pin=None):
+    """Metal with a pin rectangle (the metal's own box unless given) and a label at the pin's centre."""
+    cell.shapes(layout.layer(metal, 0)).insert(box)
+    pin = pin or box
+    cell.shapes(layout.layer(metal, 2)).insert(pin)
+    cell.shapes(layout.layer(metal, 25)).insert(db.Text(name, db.Trans(pin.center().to_v())))
+
+
+def draw(path, change=None):
+    """A small block, drawn off the origin, with metal on every layer; `change` adds to its top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("block")
+    sub = layout.create_cell("sub")
+
+    # well that sets the lower-left corner
+    top.shapes(layout.layer(31, 0)).insert(db.Box(-1500, -800, 500, 500))
+
+    # supplies, VDD on two metals and VSS in two pieces
+    labelled(layout, top, 8, "VDD", db.Box(-1000, -500, 3000, 0), db.Box(-1000, -500, 0, 0))
+    labelled(layout, top, 30, "VDD", db.Box(-1000, -500, -600, 3000), db.Box(-1000, -500, -600, -100))
+    labelled(layout, top, 8, "VSS", db.Box(-1000, 4500, 0, 5000))
+    labelled(layout, top, 8, "VSS", db.Box(2000, 4500, 3000, 5000))
+
+    # signals, OUT as two abutting boxes
+    labelled(layout, top, 10, "IN", db.Box(0, 1000, 400, 4000), db.Box(0, 1000, 400, 1400))
+    labelled(layout, top, 10, "OUT", db.Box(2000, 1000, 2400, 4000), db.Box(2000, 3600, 2400, 4000))
+    top.shapes(layout.layer(10, 0)).insert(db.Box(2400, 3600, 3000, 4000))
+
+    # probed inner net
+    labelled(layout, top, 10, "N1", db.Box(1000, 1000, 1400, 3000))
+
+    # unlabelled wiring, an L on Metal1 and a T on Metal3
+    points = [(500, 1000), (1500, 1000), (1500, 1300), (800, 1300), (800, 3000), (500, 3000)]
+    top.shapes(layout.layer(8, 0)).insert(db.Polygon([db.Point(x, y) for x, y in points]))
+    top.shapes(layout.layer(30, 0)).insert(db.Box(1000, 3500, 3000, 3800))
+    top.shapes(layout.layer(30, 0)).insert(db.Box(1800, 3800, 2200, 4400))
+
+    # subcell with its own label and the upper metals
+    labelled(layout, sub, 10, "SUB", db.Box(0, 0, 500, 600))
+    for metal in (50, 67, 126, 134):
+        sub.shapes(layout.layer(metal, 0)).insert(db.Box(0, 0, 300, 300))
+    top.insert(db.CellInstArray(sub.cell_index(), db.Trans(5000, 5000)))
+
+    if change:
+        change(layout, top)
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture
+def block(tmp_path):
+    return draw(tmp_path / "block.gds")
+
+
+def parse(text):
+    """The MACRO's statements, its PINs and its OBS, with every RECT as a Box in nm."""
+    macro = {"PIN": {}, "OBS": {}}
+    pin = shapes = rects = None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        key = words[0]
+        if key == "PIN":
+            pin = macro["PIN"][words[1]] = {"shapes": {}}
+        elif key == "PORT":
+            shapes = pin["shapes"]
+        elif key == "OBS":
+            shapes = macro["OBS"]
+        elif key == "LAYER":
+            rects = shapes.setdefault(words[1], [])
+        elif key == "RECT":
+            assert len(words) == 5 and all(NUMBER.fullmatch(word) for word in words[1:]), line
+            rects.append(db.Box(*(round(float(word) * 1000) for word in words[1:])))
+        elif key == "END" and len(words) == 1:
+            shapes = None
+        elif key == "END":
+            pin = None
+        elif pin is not None:
+            pin[key] = " ".join(words[1:])
+        else:
+            macro[key] = " ".join(words[1:])
+    return macro
+
+
+def foreign(macro):
+    _, x, y = macro["FOREIGN"].split()
+    return db.Vector(round(float(x) * 1000), round(float(y) * 1000))
+
+
+def region(macro, boxes):
+    """LEF rectangles back in the layout's own coordinates."""
+    return db.Region([box.moved(-foreign(macro)) for box in boxes])
+
+
+def drawn(path, cell, layer):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def assert_covered(path, cell, macro):
+    for name, layer in lef.METALS.items():
+        pins = db.Region()
+        for pin in macro["PIN"].values():
+            pins += region(macro, pin["shapes"].get(name, []))
+        obstructions = region(macro, macro["OBS"].get(name, []))
+        metal = drawn(path, cell, layer)
+        assert ((pins + obstructions) ^ metal).is_empty(), name
+        assert (pins & obstructions).is_empty(), name
+
+
+# what a good block gives
+
+def test_header_and_size(block):
+    text = lef.text(block, "block", PORTS)
+    lines = text.splitlines()
+    assert lines[0].startswith("# Generated by spurtile.lef from block.gds.")
+    assert lines[1:4] == ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
+    macro = parse(text)
+    assert macro["MACRO"] == "block"
+    assert macro["CLASS"] == "BLOCK"
+    assert macro["FOREIGN"] == "block 1.500 0.800"
+    assert macro["ORIGIN"] == "0.000 0.000"
+    assert macro["SIZE"] == "7.000 BY 6.400"
+    assert macro["SYMMETRY"] == "X Y"
+    assert lines[-3:] == ["END block", "", "END LIBRARY"]
+
+
+def test_pins_in_given_order(block):
+    macro = parse(lef.text(block, "block", PORTS))
+    assert list(macro["PIN"]) == ["OUT", "IN", "VDD", "VSS"]
+    assert [(pin["DIRECTION"], pin["USE"]) for pin in macro["PIN"].values()] == [port[1:] for port in PORTS]
+
+    # IN shifted by the FOREIGN offset, by hand
+    assert macro["PIN"]["IN"]["shapes"] == {"Metal2": [db.Box(1500, 1800, 1900, 4800)]}
+
+    out = region(macro, macro["PIN"]["OUT"]["shapes"]["Metal2"])
+    assert (out ^ db.Region([db.Box(2000, 1000, 2400, 4000), db.Box(2400, 3600, 3000, 4000)])).is_empty()
+
+    vdd = macro["PIN"]["VDD"]["shapes"]
+    assert list(vdd) == ["Metal1", "Metal3"]
+    assert vdd["Metal1"] == [db.Box(-1000, -500, 3000, 0).moved(foreign(macro))]
+    assert vdd["Metal3"] == [db.Box(-1000, -500, -600, 3000).moved(foreign(macro))]
+
+    vss = macro["PIN"]["VSS"]["shapes"]
+    assert sorted(region(macro, vss["Metal1"]).each(), key=str) == sorted(
+        [db.Polygon(db.Box(-1000, 4500, 0, 5000)), db.Polygon(db.Box(2000, 4500, 3000, 5000))], key=str)
+
+
+def test_pins_and_obstructions_hold_all_metal(block):
+    macro = parse(lef.text(block, "block", PORTS))
+    assert list(macro["OBS"]) == list(lef.METALS)
+    assert_covered(block, "block", macro)
+
+
+def test_rectangles_lie_inside_size(block):
+    macro = parse(lef.text(block, "block", PORTS))
+    width, _, height = macro["SIZE"].split()
+    outline = db.Box(0, 0, round(float(width) * 1000), round(float(height) * 1000))
+    boxes = [box for layers in [macro["OBS"]] + [pin["shapes"] for pin in macro["PIN"].values()]
+             for rects in layers.values() for box in rects]
+    assert boxes and all(outline.contains(box.p1) and outline.contains(box.p2) for box in boxes)
+
+
+def test_inner_and_subcell_labels_are_obstructions(block):
+    macro = parse(lef.text(block, "block", PORTS))
+    assert "N1" not in macro["PIN"] and "SUB" not in macro["PIN"]
+    obstructions = region(macro, macro["OBS"]["Metal2"])
+    for box in (db.Box(1000, 1000, 1400, 3000), db.Box(5000, 5000, 5500, 5600)):
+        assert (db.Region(box) - obstructions).is_empty()
+
+
+def test_no_ports_puts_all_metal_under_obs(block):
+    macro = parse(lef.text(block, "block"))
+    assert macro["PIN"] == {}
+    assert_covered(block, "block", macro)
+
+
+def test_rerun_is_byte_identical(block, tmp_path):
+    first = lef.write(block, "block", tmp_path / "first.lef", PORTS)
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    copy = shutil.copy(block, elsewhere / "block.gds")
+    second = lef.write(copy, "block", tmp_path / "lef" / "second.lef", PORTS)
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_command_line(block, tmp_path):
+    out = tmp_path / "block.lef"
+    ports = [":".join(port) for port in PORTS]
+    subprocess.run([sys.executable, "-m", "spurtile.lef", str(block), "block", "--out", str(out), "--ports", *ports],
+                   cwd=ROOT, check=True, capture_output=True, text=True)
+    assert out.read_text() == lef.text(block, "block", PORTS)
+
+
+def test_command_line_fails_with_the_message(block, tmp_path):
+    out = tmp_path / "block.lef"
+    result = subprocess.run([sys.executable, "-m", "spurtile.lef", str(block), "block", "--out", str(out),
+                             "--ports", "NONE:INPUT:SIGNAL"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "port NONE has no label" in result.stderr
+    assert not out.exists()
+
+
+# what is refused
+
+def test_missing_gds(tmp_path):
+    with pytest.raises(lef.LefError, match="no GDS file"):
+        lef.text(tmp_path / "none.gds", "block")
+
+
+def test_garbled_gds(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(1).randbytes(4096))
+    with pytest.raises(lef.LefError, match="cannot be read"):
+        lef.text(path, "block")
+
+
+def test_cut_off_gds(block):
+    block.write_bytes(block.read_bytes()[:300])
+    with pytest.raises(lef.LefError, match="cannot be read"):
+        lef.text(block, "block")
+
+
+def test_missing_cell(block):
+    with pytest.raises(lef.LefError, match="has no cell nocell"):
+        lef.text(block, "nocell", PORTS)
+
+
+def test_empty_cell(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("block")
+    path = tmp_path / "empty.gds"
+    layout.write(str(path))
+    with pytest.raises(lef.LefError, match="block .* is empty"):
+        lef.text(path, "block")
+
+
+@pytest.mark.parametrize("name", ["NONE", "SUB"])
+def test_port_without_label_in_top_cell(block, name):
+    with pytest.raises(lef.LefError, match=f"port {name} has no label in the top cell"):
+        lef.text(block, "block", PORTS + [(name, "INPUT", "SIGNAL")])
+
+
+def test_label_without_pin_rectangle(tmp_path):
+    def bare(layout, top):
+        top.shapes(layout.layer(10, 25)).insert(db.Text("BARE", db.Trans(200, 3000)))
+    path = draw(tmp_path / "block.gds", bare)
+    with pytest.raises(lef.LefError, match=r"label BARE on Metal2 at \(0.2, 3\) has no pin rectangle"):
+        lef.text(path, "block", [("BARE", "INPUT", "SIGNAL")])
+
+
+def test_label_without_metal(tmp_path):
+    def floating(layout, top):
+        top.shapes(layout.layer(10, 2)).insert(db.Box(3500, 1000, 3900, 1400))
+        top.shapes(layout.layer(10, 25)).insert(db.Text("AIR", db.Trans(3700, 1200)))
+    path = draw(tmp_path / "block.gds", floating)
+    with pytest.raises(lef.LefError, match="label AIR on Metal2 .* has no Metal2"):
+        lef.text(path, "block", [("AIR", "INPUT", "SIGNAL")])
+
+
+def test_pin_rectangle_across_two_pieces(tmp_path):
+    def bridge(layout, top):
+        top.shapes(layout.layer(10, 2)).insert(db.Box(0, 1000, 1400, 1400))
+        top.shapes(layout.layer(10, 25)).insert(db.Text("BOTH", db.Trans(200, 1200)))
+    path = draw(tmp_path / "block.gds", bridge)
+    with pytest.raises(lef.LefError, match="touches 2 separate pieces of Metal2"):
+        lef.text(path, "block", [("BOTH", "INPUT", "SIGNAL")])
+
+
+def test_two_ports_on_one_piece(tmp_path):
+    def short(layout, top):
+        labelled(layout, top, 10, "ALSO", db.Box(0, 3000, 400, 3400))
+    path = draw(tmp_path / "block.gds", short)
+    with pytest.raises(lef.LefError, match="ports IN and ALSO share the Metal2 piece"):
+        lef.text(path, "block", PORTS + [("ALSO", "INPUT", "SIGNAL")])
+
+
+def test_non_manhattan_metal(tmp_path):
+    def slanted(layout, top):
+        points = [db.Point(4000, 0), db.Point(4600, 0), db.Point(4600, 600)]
+        top.shapes(layout.layer(30, 0)).insert(db.Polygon(points))
+    path = draw(tmp_path / "block.gds", slanted)
+    with pytest.raises(lef.LefError, match="Metal3 has a shape that is not Manhattan"):
+        lef.text(path, "block", PORTS)
+
+
+@pytest.mark.parametrize("port, message", [
+    (("IN", "SIDEWAYS", "SIGNAL"), "direction SIDEWAYS"),
+    (("IN", "INPUT", "DATA"), "use DATA"),
+    (("IN", "INPUT"), "is \\(name, direction, use\\)"),
+    (("I N", "INPUT", "SIGNAL"), "cannot be a LEF pin name"),
+    (("OUT", "OUTPUT", "SIGNAL"), "port OUT is given twice"),
+])
+def test_bad_port(block, port, message):
+    with pytest.raises(lef.LefError, match=message):
+        lef.text(block, "block", PORTS + [port])
+
+
+def test_nothing_written_when_refused(block, tmp_path):
+    out = tmp_path / "block.lef"
+    with pytest.raises(lef.LefError):
+        lef.write(block, "block", out, [("NONE", "INPUT", "SIGNAL")])
+    assert not out.exists()
+
+
+# the kit and a built array
+
+def test_layer_table_matches_the_kit():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the kit's layer map cannot be read"
+    tech = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech")
+    mapped = {}
+    for line in (tech / "sg13g2.map").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and "NET" in words[1].split(","):
+            mapped[words[0]] = (int(words[2]), int(words[3]))
+    assert {name: mapped.get(name) for name in lef.METALS} == lef.METALS
+
+    lef_file = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+    routing = re.findall(r"LAYER (\w+)\s+TYPE\s+ROUTING", lef_file.read_text())
+    assert list(lef.METALS) == routing
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    subprocess.run([sys.executable, "-m", "spurtile.build", "blocks.opamp.cells", "tests/cases/arrays.py",
+                    "--out", str(out)], cwd=ROOT, check=True, capture_output=True, text=True)
+    return out / "gds" / "opamp_m6.gds"
+
+
+def test_built_array(built, tmp_path):
+    ports = [("N2", "INPUT", "SIGNAL"), ("OUT", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER")]
+    path = lef.write(built, "opamp_m6", tmp_path / "opamp_m6.lef", ports)
+    macro = parse(path.read_text())
+
+    layout = db.Layout()
+    layout.read(str(built))
+    box = layout.cell("opamp_m6").bbox()
+    assert foreign(macro) == db.Vector(-box.left, -box.bottom)
+    assert macro["SIZE"] == f"{box.width() / 1000:.3f} BY {box.height() / 1000:.3f}"
+
+    assert list(macro["PIN"]) == ["N2", "OUT", "VDD"]
+    assert list(macro["PIN"]["N2"]["shapes"]) == ["Metal2"]
+    assert list(macro["PIN"]["OUT"]["shapes"]) == ["Metal2"]
+
+    # VDD is the closed ring, so its one polygon has a hole
+    ring = region(macro, macro["PIN"]["VDD"]["shapes"]["Metal1"]).merged()
+    assert ring.count() == 1 and next(ring.each()).holes() == 1
+    assert_covered(built, "opamp_m6", macro)

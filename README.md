@@ -1,31 +1,33 @@
 # spurtile
 
 spurtile draws matched analog layout for IHP SG13G2 with klayout.db. An array is a unit device
-(`sg13_lv_nmos` or `sg13_lv_pmos`; `rppd` and `cap_cmim` are netlisted but not drawn yet), a pattern
-such as `DABBAD` with one string per row, and the nets of each letter. From that one description the layout writer tiles the GDS with its straps, buses and
-guard ring, and the netlister writes the SPICE. The netlister never reads geometry, so the extraction of
-the GDS held against its SPICE is a real check of both.
+(`sg13_lv_nmos`, `sg13_lv_pmos`, an `rppd` segment or a `cap_cmim` plate), a pattern such as `DABBAD`
+with one string per row, and the nets of each letter. From that one description the layout writer
+tiles the GDS with its straps, buses and guard ring, and the netlister writes the SPICE. The netlister
+never reads geometry, so the extraction of the GDS held against its SPICE is a real check of both.
 
 The first block is the two-stage Miller op-amp of the two-stage op-amp course notes. It is sized in
 Python from the inversion-coefficient equations and ngspice operating points (`spurtile/sizing/`, see
 doc/sizing.rst), and its description in `blocks/opamp/cells.py` reads the committed
-`blocks/opamp/sizing.toml`. The netlister writes the whole op-amp, with Rc as an rppd string and Cc as
-a cap_cmim array, and every row of its specification is met on that schematic at all seven corners
-(doc/opamp.rst). The input pair, mirror load, bias mirror and M6 are drawn; the passive arrays and
-the top cell are not yet. The bootstrapped sampler comes after the op-amp.
+`blocks/opamp/sizing.toml`. The floorplan script `blocks/opamp/floorplan.py` places the six arrays
+and routes them, and every row of the specification is met after extraction at all seven corners
+(doc/opamp.rst). The bootstrapped sampler comes after the op-amp.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck) |
-| `make check` | runs the pytest suites, `make check-sizing` and `signoff run` on every configuration in signoff/ |
+| `make` | builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck, and the op-amp's LEF abstract) |
+| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs` and `signoff run` on every configuration in signoff/ |
+| `make check-klayout-lvs` | matches build/gds/opamp.gds against build/cdl/opamp.cdl in the kit's KLayout LVS deck, beside signoff's Magic and Netgen; it fails when the deck cannot run or its report cannot be read |
+| `make picture` | draws doc/opamp_layout.png from the op-amp's GDS with the kit's layer properties |
 | `make pending` | prints signoff/pending, the list of what is not met or not built yet |
 | `make check-sizing` | reads build/spice/opamp.spice and checks the offset rule (W/L)6/(W/L)3 = 2(W/L)7/(W/L)5 within one M6 unit, and that M3, M4 and M6 share their length and inversion level |
 | `make sizing` | reruns the op-amp sizing into build/sizing/sizing.toml (about two minutes); `make` never does, and a test compares the rerun with the committed file |
 | `make characterise` | refits the ACM table of the kit's lv devices, rppd and cap_cmim into build/sizing/devices.toml |
+| `python3 -m spurtile.lef GDS CELL --out LEF --ports NAME:DIRECTION:USE ...` | writes a LEF abstract of a cell; `make` writes build/lef/opamp.lef, and lef/opamp.lef is its committed copy, which signoff compares with the one built |
 | `python3 -m tools.start_point` | runs the loop testbench on the op-amp with the course notes' start point for Cc and Rc, for the sizing report |
-| `make probe` | draws 60 random array descriptions (seed 1) and runs them through signoff's DRC and LVS and the kit's KLayout LVS; it prints a score and gates nothing |
+| `make probe` | draws 60 random array descriptions (seed 1: MOS, rppd and cap_cmim) and runs them through signoff's DRC and LVS and the kit's KLayout LVS; it prints a score and gates nothing |
 
 ## Tools
 
@@ -56,17 +58,44 @@ the trunks are placed beside the widest row. The ring is the array's only tie, s
 refuses an array with any diffusion more than 20 um inside it (LU.a for PMOS, LU.b for NMOS). Such an
 array must be split, or drawn with fewer rows.
 
+Resistor and capacitor arrays use the same grammar. A letter of an rppd array is one segment, drawn
+vertically with a contacted GatPoly head at each end, and the segments of one letter run in series in
+reading order. Neighbouring segments of one string alternate in direction, so the string folds like a
+serpentine and each joint is a single bus. Heads reach Metal2 buses through Metal1 stripes, as MOS
+diffusions do, and the array sits in a p+ ring on its body net (VSS unless declared). A letter of a
+cap_cmim array is one MIM plate on its own Metal5 bottom plate, and the plates of one letter are in
+parallel. Top plates rise on TopMetal1 to TopMetal2 buses above their row, bottom plates fall on
+Metal5 to Metal4 buses below it, and a net with more than one bus is joined by a TopMetal1 spine at
+the right. A capacitor array has no ring. A dummy segment or plate has both terminals on the dummy
+net. A plate under the 1.30 um2 of MIM.f is refused, so the least square plate is 1.14 by 1.145 um.
+
+## The op-amp top cell
+
+`blocks/opamp/floorplan.py` places the arrays and draws every wire between them. The bias mirror
+(M8, M5, M7) is folded into two rows along the bottom. Above it, across a 4 um channel, stand the
+input pair, the mirror load, M6, Rc and Cc. Wires are straight: Metal3 runs vertically and Metal4
+horizontally, with via stacks onto the arrays' Metal2 buses and Metal3 trunks, and NC reaches Cc's top
+plates on TopMetal2. The n-well rings of the load and M6 are tied to a Metal4 VDD track above them,
+and the p+ rings of the pair, the bias mirror and Rc are strapped on Metal1 to an outer p+ ring on
+VSS. INP and INN leave at the top edge on Metal3, OUT and IBIAS at the bottom edge, VDD is the Metal4
+track and VSS the outer ring. N1, N2, TAIL and NC are labelled where the benches can probe them. The
+outer ring's lower-left corner is the cell's origin, and the LEF abstract keeps that origin.
+
 ## Regression set
 
-signoff/arrays.toml holds ten small arrays described in tests/cases/arrays.py, built by `make` beside the
-blocks. Four of them once failed DRC or LVS in a random probe (a dummy between units of one source, and
-rows of unequal width), and six cover minimum sizes, two rows, a dummy in mid-row and a PMOS on a
-declared well. The configuration runs DRC, LVS and extraction on all ten and a small bench
+signoff/arrays.toml holds sixteen small arrays described in tests/cases/arrays.py, built by `make`
+beside the blocks. Six of them once failed DRC or LVS in a random probe: a dummy between units of one
+source, rows of unequal width, PMOS rows without a dummy on a declared dummy net, and cap_cmim plates
+1.14 um wide. Six cover minimum sizes, two rows, a dummy in mid-row and a PMOS on a declared well, and
+four are rppd and cap_cmim arrays at minimum size and in two rows, with two interleaved devices,
+dummies on a declared net and, for the capacitors, one device's top plate on the other's bottom plate.
+The configuration runs DRC, LVS and extraction on all sixteen and a small bench
 (benches/arrays/ratio.sp) that checks the unit ratios of two of them after extraction. Two faults put the
 old bugs back, and both must fail LVS.
 
-The kit's KLayout deck purges a device whose four terminals share one net (an edge dummy on the rail),
-so a schematic compared with it goes through `kitlvs.purged` first. A dummy between two units keeps its
+The kit's KLayout deck purges a MOS device whose four terminals share one net (an edge dummy on the
+rail), and a resistor or capacitor whose two terminals do, so a schematic compared with it goes through
+`kitlvs.purged` first. A dummy between two units keeps its
 gate on the rail and is not purged.
 
 ## Op-amp benches
@@ -74,6 +103,5 @@ gate on the rail and is not purged.
 The ngspice decks in benches/opamp/ are the op-amp's testbenches: loop (Middlebrook's double
 injection in the follower's feedback path), psrr, dc, range, noise, swing, step and cmrr. Each takes
 the supply from `{vdd}` and prints the figures that the specification names. signoff runs them at
-the seven corners, and `signoff sim signoff/opamp.toml BENCH --schematic` runs one while designing.
-Until the top cell is laid out, the spec rows stand on signoff/pending and their ROW/schematic items
-hold the schematic to the specification.
+the seven corners on the extracted netlist, and `signoff sim signoff/opamp.toml BENCH --schematic`
+runs one on the schematic while designing.
