@@ -7,7 +7,7 @@ CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
 all: layouts
 
 layouts:
-	$(PYTHON) -m spurtile.build blocks.opamp.cells tests/cases/arrays.py --out build
+	$(PYTHON) -m spurtile.build blocks.opamp.cells tests/cases/arrays.py tests/cases/opamp_variants.py --out build
 
 # sizing is rerun only on request; make builds from the committed blocks/opamp/sizing.toml
 sizing:

@@ -90,9 +90,10 @@ Layout
 The bias mirror is folded into two rows along the bottom, with M8 at the right end of the upper row.
 Folding the row at M8 puts every unit of M5 and M7 over its mirror partner, so the two share their
 centroid in both directions. Above a 4 um routing channel stand the input pair, the mirror load, M6,
-Rc and Cc. Metal3 runs vertically and Metal4 horizontally between the arrays' own buses and trunks,
-and NC reaches Cc's top plates on TopMetal2. An outer p+ ring on VSS closes the cell, and the p+
-rings of the pair, the bias mirror and Rc are strapped to it on Metal1.
+Rc and Cc. Metal3 runs vertically and Metal4 horizontally between the arrays' own buses and trunks.
+TAIL and OUT meet the bias mirror on two tracks in the channel, and NC reaches Cc's top plates on
+TopMetal2. An outer p+ ring on VSS closes the cell, and the p+ rings of the pair, the bias mirror and
+Rc are strapped to it on Metal1.
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +104,9 @@ rings of the pair, the bias mirror and Rc are strapped to it on Metal1.
      - 194.98 x 68.00 um, 13,259 um2
    * - pins
      - INP and INN on Metal3 at the top edge, OUT and IBIAS on Metal3 at the bottom edge, VDD on a
-       Metal4 track, VSS on the outer ring (Metal1)
+       Metal5 track, VSS on the outer ring (Metal1)
    * - probed nets labelled
-     - N1, N2 (Metal4), TAIL (Metal3), NC (TopMetal2)
+     - N1, N2 and TAIL (Metal4), NC (TopMetal2)
    * - extracted wiring capacitance
      - 878 fF over the whole cell
    * - abstract

@@ -3,7 +3,6 @@
 from spurtile import passive, tech
 from spurtile.layout import Canvas, nm
 from spurtile.mosarray import BUS, BUS_GAP, STRIPE, VIA_REACH, Bus, Drawn, close
-from spurtile.pattern import DUMMY
 
 HEAD = nm(tech.RPPD_C + tech.CNT_A + tech.CNT_D)
 IMPLANT = nm(tech.RPPD_B)
@@ -77,8 +76,7 @@ def draw(layout, array, ring=True):
             canvas.via1(centre, bus_bottom[bottom])
             drawn.units.append((row_index, column, 1, letter, centre, origin))
 
-        # the deck counts diffusion only for the tie reach; a resistor row has none, but its body is
-        # measured the same way so that long rows still get a ring within reach of the substrate
+        # rows are held to the ring's tie reach as MOS rows are, which keeps every body near its tie
         drawn.activ.append((0, origin - HEAD, right_edge, origin + length + HEAD))
         bodies.append((origin, origin + length))
         cursor = min(bus_bottom.values()) - BUS // 2 - BUS_GAP

@@ -42,6 +42,21 @@ class Placed:
         ys = [bus.y + self.dy for bus in self.drawn.buses if bus.net == net]
         return self.drawn.trunks[net] + self.dx, min(ys), max(ys)
 
+    def riser(self, net):
+        """(x, low, high) of a vertical Metal3 line on `net`: its trunk, or else a column of its own
+        from the left end of the buses, with low and high both at its only bus."""
+        if net in self.drawn.trunks:
+            return self.trunk(net)
+        singles = list(dict.fromkeys(bus.net for bus in self.drawn.buses if bus.net not in self.drawn.trunks))
+        if net not in singles:
+            raise KeyError(f"{self.name}: no bus of {net}")
+        x = self.drawn.span[0] + WIRE // 2 + singles.index(net) * (WIRE + nm(tech.BUS_GAP))
+        limit = min(list(self.drawn.trunks.values()) + [self.drawn.span[1] + WIRE // 2 + nm(tech.BUS_GAP)])
+        if x + WIRE + nm(tech.BUS_GAP) > limit:
+            raise ValueError(f"{self.name}: no room for a riser of {net} left of its trunks")
+        y = self.bus(net)
+        return x + self.dx, y, y
+
     def x(self, offset):
         """Absolute x of a point `offset` nm right of the array's own origin."""
         return self.dx + offset
@@ -79,6 +94,15 @@ class Router:
             raise ValueError(f"wire on {layer} from {start} to {end} is neither horizontal nor vertical")
         half = width // 2
         self.canvas.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def rise(self, placed, net, y):
+        """Metal3 from `net` of a placed array to height `y`; returns its x."""
+        x, low, high = placed.riser(net)
+        if net not in placed.drawn.trunks:
+            self.stack(x, low, tech.METAL2, tech.METAL3)
+        if not low <= y <= high:
+            self.wire(tech.METAL3, (x, low if y < low else high), (x, y))
+        return x
 
     def stack(self, x, y, lower, upper):
         """Cuts from metal `lower` up to metal `upper` at (x, y), with a pad on every metal between."""

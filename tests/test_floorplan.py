@@ -6,9 +6,12 @@ import klayout.db as db
 import pytest
 
 from blocks.opamp import cells, floorplan
-from spurtile import kitlvs, layout, netlist, tech
+from spurtile import build, kitlvs, layout, netlist, tech
 from spurtile.layout import Canvas
+from spurtile.pattern import Device, MosArray
 from spurtile.route import Router
+
+variants = build.load("tests/cases/opamp_variants.py")
 
 PROBED = ["N1", "N2", "TAIL", "NC"]
 
@@ -66,16 +69,35 @@ def test_stack_lands_every_cut_on_both_metals():
             assert (cuts - canvas.region(metal)).is_empty()
 
 
-def test_floorplan_takes_other_sizes(tmp_path):
-    # more pair rows, a longer Rc string, more plates and a narrower M6 than the op-amp's own
-    sizing = copy.deepcopy(cells.read_sizing())
-    sizing["pair"]["units"] = 6
-    sizing["rc"]["segments"] = 5
-    sizing["cc"]["plates"] = 24
-    sizing["m6"]["units"] = 4
-    sizing["bias"]["sink_units"] = 6
-    drawing, block, cell = top(sizing)
-    gds, cdl = tmp_path / "opamp.gds", tmp_path / "opamp.cdl"
+def test_variant_matches_in_kit_deck(tmp_path):
+    block = variants.BLOCKS["opamp_v2"][0]()
+    drawing = layout.new_layout()
+    cell = floorplan.draw(drawing, block)
+    gds, cdl = tmp_path / "opamp_v2.gds", tmp_path / "opamp_v2.cdl"
     layout.write_gds(drawing, cell, str(gds))
     cdl.write_text(kitlvs.purged(netlist.text(block, "cdl")))
-    assert kitlvs.run(gds, "opamp", tmp_path / "run", cdl).matched
+    assert kitlvs.run(gds, "opamp_v2", tmp_path / "run", cdl).matched
+
+
+def test_short_load_is_refused():
+    # with fingers this short the N1 and N2 tracks would cross the VDD stacks on the load's ring
+    sizing = copy.deepcopy(cells.read_sizing())
+    for section, values in variants.CHANGES["opamp_v3"].items():
+        sizing[section].update(values)
+    sizing["load"]["finger"] = 0.5
+    with pytest.raises(ValueError, match="VDD stacks"):
+        top(sizing)
+
+
+def test_riser_needs_room_left_of_the_trunks():
+    # five nets of one bus each over two minimum units: four risers fit, the fifth does not
+    array = MosArray(name="tiny", polarity="nmos", width=0.3, length=0.13, pattern=["AB"],
+                     devices={"A": Device("M1", drain="D1", gate="G1", source="S"),
+                              "B": Device("M2", drain="D2", gate="G2", source="S")})
+    drawing = layout.new_layout()
+    placed = Router(Canvas(drawing, "t")).place("TINY", build.draw(drawing, array), 0, 0)
+    nets = ["G1", "G2", "S", "D1", "D2"]
+    columns = [placed.riser(net)[0] for net in nets[:4]]
+    assert columns == sorted(columns) and len(set(columns)) == 4
+    with pytest.raises(ValueError, match="no room"):
+        placed.riser(nets[4])

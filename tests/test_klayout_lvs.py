@@ -1,9 +1,6 @@
 # make check-klayout-lvs: the kit's deck on a block's GDS against its CDL.
 
-import os
 from pathlib import Path
-
-import pytest
 
 from spurtile import build, layout, netlist
 from spurtile.checks import klayout_lvs

@@ -74,17 +74,26 @@ net. A plate under the 1.30 um2 of MIM.f is refused, so the least square plate i
 `blocks/opamp/floorplan.py` places the arrays and draws every wire between them. The bias mirror
 (M8, M5, M7) is folded into two rows along the bottom. Above it, across a 4 um channel, stand the
 input pair, the mirror load, M6, Rc and Cc. Wires are straight: Metal3 runs vertically and Metal4
-horizontally, with via stacks onto the arrays' Metal2 buses and Metal3 trunks, and NC reaches Cc's top
-plates on TopMetal2. The n-well rings of the load and M6 are tied to a Metal4 VDD track above them,
-and the p+ rings of the pair, the bias mirror and Rc are strapped on Metal1 to an outer p+ ring on
-VSS. INP and INN leave at the top edge on Metal3, OUT and IBIAS at the bottom edge, VDD is the Metal4
-track and VSS the outer ring. N1, N2, TAIL and NC are labelled where the benches can probe them. The
-outer ring's lower-left corner is the cell's origin, and the LEF abstract keeps that origin.
+horizontally. Each array is reached by a Metal3 riser, which is its own trunk where a net has one, or
+else a column of its own over the array's left end with a via onto the net's only bus. TAIL and OUT
+meet the bias mirror on two Metal4 tracks in the channel, N1 and N2 run on Metal4 tracks across the
+upper row, and NC reaches Cc's top plates on TopMetal2. The n-well rings of the load and M6 are tied
+to a Metal5 VDD track above them, and the p+ rings of the pair, the bias mirror and Rc are strapped on
+Metal1 to an outer p+ ring on VSS. INP and INN leave at the top edge on Metal3, OUT and IBIAS at the
+bottom edge, VDD is the Metal5 track and VSS the outer ring. N1, N2, TAIL and NC are labelled where
+the benches can probe them. The outer ring's lower-left corner is the cell's origin, and the LEF
+abstract keeps that origin.
+
+tests/cases/opamp_variants.py draws the same floorplan on three other sizings (three pair rows and a
+longer Rc, a one-row pair with a single minimum Rc segment, and minimum lengths with a bias row
+narrower than the arrays above it), and signoff/arrays.toml holds them to DRC, LVS and extraction.
+The floorplan refuses a sizing where a riser finds no room beside an array's trunks or where the N1
+and N2 tracks would run into the VDD stacks.
 
 ## Regression set
 
 signoff/arrays.toml holds sixteen small arrays described in tests/cases/arrays.py, built by `make`
-beside the blocks. Six of them once failed DRC or LVS in a random probe: a dummy between units of one
+beside the blocks, and the three op-amp variants. Six of them once failed DRC or LVS in a random probe: a dummy between units of one
 source, rows of unequal width, PMOS rows without a dummy on a declared dummy net, and cap_cmim plates
 1.14 um wide. Six cover minimum sizes, two rows, a dummy in mid-row and a PMOS on a declared well, and
 four are rppd and cap_cmim arrays at minimum size and in two rows, with two interleaved devices,
