@@ -108,7 +108,7 @@ Rc are strapped to it on Metal1.
    * - probed nets labelled
      - N1, N2 and TAIL (Metal4), NC (TopMetal2)
    * - extracted wiring capacitance
-     - 878 fF over the whole cell
+     - 892 fF over the whole cell
    * - abstract
      - ``lef/opamp.lef``, written by ``spurtile.lef`` from the GDS
 
@@ -133,48 +133,47 @@ before the layout existed, for comparison.
      - Schematic
    * - dc_gain
      - at least 60 dB
-     - 62.11 dB
+     - 62.06 dB
      - ff_hot
      - 62.32 dB
    * - unity_gain_bandwidth
      - at least 20 MHz
-     - 23.91 MHz
+     - 23.87 MHz
      - ss_hot
      - 23.74 MHz
    * - phase_margin
      - at least 55 deg
-     - 60.36 deg
+     - 60.22 deg
      - ff_cold
      - 63.49 deg
    * - psrr_10k
      - at least 50 dB
-     - 63.92 dB
+     - 63.86 dB
      - ss_hot
      - 64.29 dB
    * - offset
      - within 6 mV
-     - 3.71 mV
-     - ff_hot
+     - -3.53 mV
+     - ss_hot
      - -4.27 mV
    * - systematic_offset
      - within 1 mV
-     - -0.092 mV
+     - -0.099 mV
      - ss_cold
      - -0.159 mV
    * - input_range
      - within 2 mV
-     - -0.900 mV
+     - -0.917 mV
      - ss_hot, 0.4 V
      - -0.910 mV
    * - supply_current
      - at most 250 uA
-     - 198.2 uA
+     - 198.0 uA
      - ff_hot
      - 198.8 uA
 
-The extracted wiring costs about 3 degrees of phase margin at ff_cold, of which the wire resistance
-is about 2 (a run with capacitance alone gave 62.1 degrees). The sizing kept a 5 degree guard band
-for this, so the row is still met with 5.4 degrees to spare.
+The extracted wiring costs 3.3 degrees of phase margin at ff_cold against the schematic (63.49 to
+60.22 degrees). The sizing kept a 5 degree guard band for extraction, and 5.2 degrees of it remain.
 
 Stretch rows are printed and gate nothing. Five of them miss.
 
@@ -187,11 +186,11 @@ Stretch rows are printed and gate nothing. Five of them miss.
      - Corner
    * - psrr_1m
      - at least 30 dB
-     - 26.63 dB (missed)
+     - 26.62 dB (missed)
      - ss_hot
    * - output_swing
      - at least 1.0 V
-     - 0.746 V (missed)
+     - 0.743 V (missed)
      - ss_hot
    * - input_noise_10k
      - at most 40 nV/sqrt(Hz)
@@ -207,7 +206,7 @@ Stretch rows are printed and gate nothing. Five of them miss.
      - ss_hot
    * - cmrr
      - at least 70 dB
-     - 57.49 dB (missed)
+     - 57.20 dB (missed)
      - ss_hot
 
 The noise at 10 kHz is flicker noise of the input pair and the mirror, whose gate areas (128 and
@@ -236,12 +235,12 @@ Faults
      - caught
    * - halve_m6_phase
      - phase_margin
-     - survives: the worst phase margin rises from 60.36 to 63.01 degrees, and the row stays on the
+     - survives: the worst phase margin rises from 60.22 to 62.83 degrees, and the row stays on the
        pending list
    * - delete_rc
      - phase_margin
-     - caught, 39.8 degrees at ff_cold
+     - caught, 39.70 degrees at ff_cold
 
-The figures after extraction come from ``signoff run signoff/opamp.toml`` at commit COMMIT (its CI run
+The figures after extraction come from ``signoff run signoff/opamp.toml`` at commit ec36388 (its CI run
 under ``.ci/run``), read from its spec/table.md and the loop logs of its fault runs. The schematic
 column comes from the same command at commit affc6d5, before the layout existed.
