@@ -20,41 +20,29 @@ def draw(drawing, item):
     raise TypeError(f"{item.name}: no layout writer for {type(item).__name__}")
 
 
-def build(arrays, gds_folder, spice_folder, cdl_folder, schematics=None, blocks=None, lef_folder=None):
-    """Draw and netlist every array and block; cells in `schematics` are netlisted only, until a
-    layout writer draws them. A block comes with its floorplan, which draws its top cell."""
+def build(arrays, gds_folder, spice_folder, cdl_folder, blocks=None, lef_folder=None):
+    """Draw and netlist every array and block. A block comes with its floorplan, which draws its top
+    cell, and a block with pins gets a LEF abstract too."""
     # every cell is described and drawn before the first file is written, so a bad one leaves nothing
     made = []
     for name, describe in arrays.items():
         array = describe()
         drawing = layout.new_layout()
-        made.append((name, array, drawing, draw(drawing, array)))
+        made.append((name, array, drawing, draw(drawing, array).cell))
     for name, (describe, floorplan) in (blocks or {}).items():
         block = describe()
         drawing = layout.new_layout()
-        made.append((name, block, drawing, Placed(floorplan(drawing, block))))
-    written = [(name, describe()) for name, describe in (schematics or {}).items()]
+        made.append((name, block, drawing, floorplan(drawing, block)))
     for folder in (gds_folder, spice_folder, cdl_folder):
         folder.mkdir(parents=True, exist_ok=True)
-    for name, array, drawing, drawn in made:
-        layout.write_gds(drawing, drawn.cell, str(gds_folder / f"{name}.gds"))
+    for name, array, drawing, cell in made:
+        layout.write_gds(drawing, cell, str(gds_folder / f"{name}.gds"))
         netlist.write(array, spice_folder / f"{name}.spice")
         netlist.write(array, cdl_folder / f"{name}.cdl", "cdl")
         print(f"{name}: {gds_folder / name}.gds {spice_folder / name}.spice {cdl_folder / name}.cdl")
         if getattr(array, "pins", None) and lef_folder is not None:
             pins = [(port, *array.pins[port]) for port in array.ports]
             print(f"{name}: {lef.write(gds_folder / f'{name}.gds', name, lef_folder / f'{name}.lef', pins)}")
-    for name, item in written:
-        netlist.write(item, spice_folder / f"{name}.spice")
-        netlist.write(item, cdl_folder / f"{name}.cdl", "cdl")
-        print(f"{name}: {spice_folder / name}.spice {cdl_folder / name}.cdl (no layout yet)")
-
-
-class Placed:
-    """A block's top cell, as the build writes it."""
-
-    def __init__(self, cell):
-        self.cell = cell
 
 
 def load(source):
@@ -76,20 +64,16 @@ def main(argv=None):
                         help="modules or files that hold ARRAYS, such as blocks.opamp.cells or tests/cases/arrays.py")
     parser.add_argument("--out", default="build", type=Path)
     options = parser.parse_args(argv)
-    arrays, schematics, blocks = {}, {}, {}
+    arrays, blocks = {}, {}
     for source in options.blocks:
         module = load(source)
-        found = [dict(module.ARRAYS), dict(getattr(module, "SCHEMATICS", {})), dict(getattr(module, "BLOCKS", {}))]
-        names = [set(group) for group in found]
-        taken = set(arrays) | set(schematics) | set(blocks)
-        clash = taken & set().union(*names) | (names[0] & names[1]) | (names[0] & names[2]) | (names[1] & names[2])
+        found, placed = dict(module.ARRAYS), dict(getattr(module, "BLOCKS", {}))
+        clash = (set(arrays) | set(blocks)) & (set(found) | set(placed)) | (set(found) & set(placed))
         if clash:
             raise ValueError(f"{source}: cell names {sorted(clash)} are already taken")
-        arrays.update(found[0])
-        schematics.update(found[1])
-        blocks.update(found[2])
-    build(arrays, options.out / "gds", options.out / "spice", options.out / "cdl", schematics, blocks,
-          options.out / "lef")
+        arrays.update(found)
+        blocks.update(placed)
+    build(arrays, options.out / "gds", options.out / "spice", options.out / "cdl", blocks, options.out / "lef")
     return 0
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -125,10 +126,11 @@ def read_devices(path):
         else:
             rest.append(line)
 
-    others = Path(path).with_suffix(".mos.cir")
-    others.write_text("\n".join(rest) + "\n")
     netlist = db.Netlist()
-    netlist.read(str(others), db.NetlistSpiceReader())
+    with tempfile.TemporaryDirectory() as scratch:
+        others = Path(scratch, "mos.cir")
+        others.write_text("\n".join(rest) + "\n")
+        netlist.read(str(others), db.NetlistSpiceReader())
     for circuit in netlist.each_circuit():
         for device in circuit.each_device():
             parameters = {definition.name: device.parameter(definition.name)

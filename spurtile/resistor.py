@@ -3,6 +3,7 @@
 from spurtile import passive, tech
 from spurtile.layout import Canvas, nm
 from spurtile.mosarray import BUS, BUS_GAP, STRIPE, VIA_REACH, Bus, Drawn, close
+from spurtile.pattern import DUMMY
 
 HEAD = nm(tech.RPPD_C + tech.CNT_A + tech.CNT_D)
 IMPLANT = nm(tech.RPPD_B)
@@ -24,13 +25,10 @@ def ends(array):
     side and the string folds like a serpentine."""
     placed = []
     count = {}
-    for name, first, second, _ in passive.instances(array):
-        if name.startswith("DUMMY_"):
-            placed.append((first, second))
-            continue
-        letter = name.rsplit("_", 1)[0]
+    for letter, (_, first, second, _) in zip(array.letters(), passive.instances(array)):
         count[letter] = count.get(letter, 0) + 1
-        placed.append((first, second) if count[letter] % 2 else (second, first))
+        upright = letter == DUMMY or count[letter] % 2
+        placed.append((first, second) if upright else (second, first))
     return placed
 
 

@@ -12,7 +12,7 @@ WIRE = nm(tech.BUS)
 # cut size, and the pad that each metal draws around a cut below or above it
 CUT_SIZE = {tech.VIA1: nm(tech.V1_A), tech.VIA2: nm(tech.VN_A), tech.VIA3: nm(tech.VN_A),
             tech.VIA4: nm(tech.VN_A), tech.TOPVIA1: nm(tech.TV1_A), tech.TOPVIA2: nm(tech.TV2_A)}
-PAD = {tech.METAL1: nm(0.42), tech.METAL2: nm(0.42), tech.METAL3: nm(0.42), tech.METAL4: nm(0.42),
+PAD = {tech.METAL1: WIRE, tech.METAL2: WIRE, tech.METAL3: WIRE, tech.METAL4: WIRE,
        tech.METAL5: nm(tech.TV1_A + 2 * tech.TV1_C + 0.1), tech.TOPMETAL1: nm(tech.TM2_A),
        tech.TOPMETAL2: nm(tech.TM2_A)}
 # TopMetal1 must also enclose a TopVia1 by TV1.d and a TopVia2 by TV2.c, both inside 2 um
@@ -27,10 +27,9 @@ class Placed:
     dx: int
     dy: int
 
-    def bus(self, net, side=None, row=None, last=False):
-        """Absolute y of the first (or last) bus of `net`, optionally on one side or row."""
-        found = [bus.y for bus in self.drawn.buses
-                 if bus.net == net and (side is None or bus.side == side) and (row is None or bus.row == row)]
+    def bus(self, net, last=False):
+        """Absolute y of the first (or last) bus of `net`."""
+        found = [bus.y for bus in self.drawn.buses if bus.net == net]
         if not found:
             raise KeyError(f"{self.name}: no bus of {net}")
         return (found[-1] if last else found[0]) + self.dy
@@ -57,17 +56,9 @@ class Placed:
         y = self.bus(net)
         return x + self.dx, y, y
 
-    def x(self, offset):
-        """Absolute x of a point `offset` nm right of the array's own origin."""
-        return self.dx + offset
-
     @property
     def box(self):
         return self.drawn.cell.bbox().moved(db.Vector(self.dx, self.dy))
-
-    @property
-    def span(self):
-        return self.drawn.span[0] + self.dx, self.drawn.span[1] + self.dx
 
     @property
     def ring(self):
@@ -103,6 +94,12 @@ class Router:
         if not low <= y <= high:
             self.wire(tech.METAL3, (x, low if y < low else high), (x, y))
         return x
+
+    def track(self, y, taps):
+        """A Metal4 track at height `y` across every Metal3 riser in `taps`, with a via onto each."""
+        self.wire(tech.METAL4, (min(taps), y), (max(taps), y))
+        for x in taps:
+            self.stack(x, y, tech.METAL3, tech.METAL4)
 
     def stack(self, x, y, lower, upper):
         """Cuts from metal `lower` up to metal `upper` at (x, y), with a pad on every metal between."""

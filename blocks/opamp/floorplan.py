@@ -42,21 +42,15 @@ def draw(layout, block):
 
     # TAIL: the pair and the bias row meet on a channel track
     tail_taps = [router.rise(pair, "TAIL", tail_track), router.rise(bias, "TAIL", tail_track)]
-    router.wire(tech.METAL4, (min(tail_taps), tail_track), (max(tail_taps), tail_track))
-    for x in tail_taps:
-        router.stack(x, tail_track, tech.METAL3, tech.METAL4)
+    router.track(tail_track, tail_taps)
 
     # N1 from the pair's trunk to the load's
-    n1_pair, n1_load = router.rise(pair, "N1", n1_track), router.rise(load, "N1", n1_track)
-    router.wire(tech.METAL4, (n1_pair, n1_track), (n1_load, n1_track))
-    router.stack(n1_pair, n1_track, tech.METAL3, tech.METAL4)
-    router.stack(n1_load, n1_track, tech.METAL3, tech.METAL4)
+    n1_taps = [router.rise(pair, "N1", n1_track), router.rise(load, "N1", n1_track)]
+    router.track(n1_track, n1_taps)
 
     # N2 from the pair to risers on the load, M6 and Rc
     n2_taps = [router.rise(array, "N2", n2_track) for array in (pair, load, m6, rc)]
-    router.wire(tech.METAL4, (min(n2_taps), n2_track), (max(n2_taps), n2_track))
-    for x in n2_taps:
-        router.stack(x, n2_track, tech.METAL3, tech.METAL4)
+    router.track(n2_track, n2_taps)
 
     # NC from Rc up to Cc's lowest top-plate bus on TopMetal2
     nc_y = cc.bus("NC", last=True)
@@ -70,10 +64,7 @@ def draw(layout, block):
     cc_out_y = cc.bus("OUT", last=True)
     router.wire(tech.METAL3, (cc_out_x, out_track), (cc_out_x, cc_out_y))
     router.stack(cc_out_x, cc_out_y, tech.METAL3, tech.METAL4)
-    out_taps = [out_x, cc_out_x, router.rise(bias, "OUT", out_track)]
-    router.wire(tech.METAL4, (min(out_taps), out_track), (max(out_taps), out_track))
-    for x in out_taps:
-        router.stack(x, out_track, tech.METAL3, tech.METAL4)
+    router.track(out_track, [out_x, cc_out_x, router.rise(bias, "OUT", out_track)])
 
     # VDD: stacks on the top of each n-well ring up to one Metal5 track, above every signal track
     for array in (load, m6):
@@ -116,7 +107,7 @@ def draw(layout, block):
     router.label(tech.METAL3, "OUT", out_x, pins_bottom)
     router.label(tech.METAL3, "IBIAS", ibias_x, pins_bottom)
     router.label(tech.METAL5, "VDD", (load.ring[0] + m6.ring[2]) // 2, vdd_track)
-    router.label(tech.METAL4, "N1", (n1_pair + n1_load) // 2, n1_track)
+    router.label(tech.METAL4, "N1", sum(n1_taps) // 2, n1_track)
     router.label(tech.METAL4, "N2", (n2_taps[0] + n2_taps[1]) // 2, n2_track)
     router.label(tech.METAL4, "TAIL", sum(tail_taps) // 2, tail_track)
     router.label(tech.TOPMETAL2, "NC", (nc_x + cc.box.left) // 2, nc_y, nm(tech.TM2_A))
@@ -125,5 +116,7 @@ def draw(layout, block):
     canvas.merge()
     corner = canvas.bbox().p1
     canvas.cell.transform(db.Trans(-corner.x, -corner.y))
+
+    # the transform leaves the instance tree unsorted, and a Region read from the cell needs it sorted
     layout.update()
     return canvas.cell
