@@ -2,7 +2,8 @@ PYTHON ?= python3
 BLOCKS := opamp
 CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
 
-.PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs picture
+.PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs picture \
+	mc datasheet check-datasheet
 
 all: layouts
 
@@ -26,6 +27,23 @@ check-klayout-lvs: layouts
 picture: layouts
 	$(PYTHON) -m tools.picture build/gds/opamp.gds opamp --out doc/opamp_layout.png --width 1200
 
+# the offset row with 300 mismatch samples at every corner, outside CI; runs land in build/signoff/opamp.sim.dc
+mc: layouts
+	signoff sim signoff/opamp.toml dc --samples 300
+
+# The datasheet names the commit of its runs, so it is made only from a tree without changes.
+datasheet:
+	@test -z "$$(git status --porcelain)" || { echo "datasheet: commit the changes first, the datasheet names the commit of its runs" >&2; exit 1; }
+	$(MAKE) layouts
+	signoff run signoff/opamp.toml
+	$(MAKE) mc
+	$(PYTHON) doc/make_datasheet.py --run build/signoff/opamp --mc build/signoff/opamp.sim.dc --commit $$(git rev-parse --short HEAD)
+
+# the generator on this build's own run, into build/doc, so a change in signoff's report shows at once
+check-datasheet:
+	$(PYTHON) doc/make_datasheet.py --run build/signoff/opamp --out build/doc/opamp.rst --bode build/doc/opamp_bode.png \
+		--commit $$(test -z "$$(git status --porcelain 2>/dev/null)" && git rev-parse --short HEAD 2>/dev/null || echo working-tree)
+
 test: layouts
 	$(PYTHON) -m pytest -q tests
 
@@ -38,7 +56,7 @@ pending:
 probe:
 	$(PYTHON) -m tools.probe_arrays --count 60 --seed 1 --out build/probe
 
-check: test check-sizing check-klayout-lvs signoff
+check: test check-sizing check-klayout-lvs signoff check-datasheet
 
 clean:
 	rm -rf build

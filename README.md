@@ -18,9 +18,12 @@ and routes them, and every row of the specification is met after extraction at a
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck, and the op-amp's LEF abstract) |
-| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs` and `signoff run` on every configuration in signoff/ |
+| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `signoff run` on every configuration in signoff/ and `make check-datasheet` |
 | `make check-klayout-lvs` | matches build/gds/opamp.gds against build/cdl/opamp.cdl in the kit's KLayout LVS deck, beside signoff's Magic and Netgen; it fails when the deck cannot run or its report cannot be read |
 | `make picture` | draws doc/opamp_layout.png from the op-amp's GDS with the kit's layer properties |
+| `make mc` | runs the offset row with 300 mismatch samples at every corner on the extracted op-amp (`signoff sim signoff/opamp.toml dc --samples 300`, a few minutes on 8 cores); CI runs the 30 samples of the specification instead |
+| `make datasheet` | on a tree without uncommitted changes, builds, runs `signoff run signoff/opamp.toml` and `make mc`, and writes doc/opamp.rst and its Bode plot doc/opamp_bode.png from doc/opamp.rst.in with doc/make_datasheet.py, naming the commit of the runs |
+| `make check-datasheet` | runs the same generator on this build's signoff run into build/doc/, without the 300-sample run; `make check` calls it after signoff |
 | `make pending` | prints signoff/pending, the list of what is not met or not built yet |
 | `make check-sizing` | reads build/spice/opamp.spice and checks the offset rule (W/L)6/(W/L)3 = 2(W/L)7/(W/L)5 within one M6 unit, and that M3, M4 and M6 share their length and inversion level |
 | `make sizing` | reruns the op-amp sizing into build/sizing/sizing.toml (about two minutes); `make` never does, and a test compares the rerun with the committed file |
@@ -36,7 +39,7 @@ DRC, LVS with Magic and Netgen, parasitic extraction and the benches at every co
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands on signoff/pending, which CI prints on every run.
 
-The library also needs KLayout's Python module (`klayout` on PyPI), numpy and pytest, and the IHP
+The library also needs KLayout's Python module (`klayout` on PyPI), numpy, pytest and matplotlib (for the datasheet's Bode plot), and the IHP
 SG13G2 kit under `$PDK_ROOT` with `$PYTHON_EXE` able to run its KLayout decks. `.ci/run` installs the
 Python packages and checks that the tools are on PATH.
 
