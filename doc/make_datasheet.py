@@ -252,7 +252,8 @@ def bode_plot(frequency, gain, phase, found, out, note):
     upper.annotate(f"{found['unity_gain_bandwidth']:.1f} MHz", (unity, 0), textcoords="offset points",
                    xytext=(6, 8))
     lower.annotate(f"phase margin {found['phase_margin']:.1f} deg", (unity, found["phase_margin"] - 180),
-                   textcoords="offset points", xytext=(-6, 8), horizontalalignment="right")
+                   textcoords="offset points", xytext=(-6, -10), horizontalalignment="right",
+                   verticalalignment="top")
     figure.tight_layout()
 
     out = Path(out)
