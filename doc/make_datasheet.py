@@ -307,8 +307,8 @@ def fault_rows(config, report, run):
         elif target.startswith("spec:"):
             row = target.removeprefix("spec:")
             faulted = read_report(Path(run, "faults", name, "run", "report.json"))
-            texts = [item["text"] for item in faulted["checks"].get("spec", {}).get("items", [])
-                     if item.get("name") == row]
+            texts = [entry["text"] for entry in faulted["checks"].get("spec", {}).get("items", [])
+                     if entry.get("name") == row]
             if len(texts) != 1:
                 raise DatasheetError(f"the run of fault {name} has {len(texts)} items of {row}, expected one")
             result = (f"survives: under the fault {row} is {texts[0]}, against "
@@ -408,12 +408,9 @@ def fields(options):
     table = read_table(run / "spec" / "table.md", specs)
     figures = read_values(run / "spec" / "values.csv", specs, corners)
 
-    # every row must have its figures before anything is written
-    for name, spec in specs.items():
+    for name in specs:
         if not any(row == name for row, *_ in figures):
             raise DatasheetError(f"the run has no figure of row {name}")
-        if not is_cell_figure(spec):
-            per_corner(figures, name, spec.get("corners", corners))
 
     frequency, gain, phase = read_loop(run / "spec" / "loop" / BODE_CORNER / "loop_gain.txt")
     found = readout(frequency, gain, phase)
@@ -448,7 +445,8 @@ def fields(options):
     if options.mc:
         samples, worst, table_text = monte_carlo(options.mc, specs, corners)
         text = (f"``make mc`` (``signoff sim {options.config} dc --samples {samples}``) {run_name} gave these "
-                f"spreads with {samples} samples at each corner, against 30 in the signoff run. The end "
+                f"spreads with {samples} samples at each corner, against {specs['offset']['samples']} in the "
+                f"signoff run. The end "
                 f"furthest from zero is {worst['Worst']} mV at {worst['Where'].split(',')[0]}.")
         values["mc_text"] = textwrap.fill(text, 100, break_on_hyphens=False) + "\n\n" + table_text
     else:

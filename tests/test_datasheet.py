@@ -451,6 +451,12 @@ def test_garbled_input_fails(project, capsys, name, text, words):
     refused(project, capsys, words)
 
 
+def test_row_without_a_figure_fails(project, capsys):
+    text = values_csv(measured()).replace("area,the bounding box of block,2841.6,um2,layout\n", "")
+    (project / "run/spec/values.csv").write_text(text)
+    refused(project, capsys, "the run has no figure of row area")
+
+
 def test_fault_missing_from_the_report_fails(project, capsys):
     (project / "run/report.json").write_text(json.dumps(report(faults=report()["checks"]["faults"]["items"][:1])))
     refused(project, capsys, "no item for fault survivor")
