@@ -1,14 +1,15 @@
 PYTHON ?= python3
 BLOCKS := opamp
 CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
+SOURCES := blocks.opamp.cells tests/cases/arrays.py tests/cases/opamp_variants.py
 
 .PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs picture \
-	mc datasheet check-datasheet
+	mc datasheet check-datasheet check-rings check-patterns
 
 all: layouts
 
 layouts:
-	$(PYTHON) -m spurtile.build blocks.opamp.cells tests/cases/arrays.py tests/cases/opamp_variants.py --out build
+	$(PYTHON) -m spurtile.build $(SOURCES) --out build
 
 # sizing is rerun only on request; make builds from the committed blocks/opamp/sizing.toml
 sizing:
@@ -22,6 +23,13 @@ check-sizing: layouts
 
 check-klayout-lvs: layouts
 	$(PYTHON) -m spurtile.checks.klayout_lvs $(BLOCKS)
+
+check-rings: layouts
+	$(PYTHON) -m spurtile.checks.rings $(SOURCES) --build build
+
+# draws its own patterns into build/patterns, so it needs no other build
+check-patterns:
+	$(PYTHON) -m spurtile.checks.patterns tests/cases/patterns/patterns.py --out build/patterns
 
 # the datasheet's picture of the layout; doc/opamp_layout.png is committed
 picture: layouts
@@ -56,7 +64,7 @@ pending:
 probe:
 	$(PYTHON) -m tools.probe_arrays --count 60 --seed 1 --out build/probe
 
-check: test check-sizing check-klayout-lvs signoff check-datasheet
+check: test check-sizing check-klayout-lvs check-rings check-patterns signoff check-datasheet
 
 clean:
 	rm -rf build

@@ -16,12 +16,14 @@ class Instance:
 
 @dataclass
 class Block:
-    """`pins` gives each port's LEF direction and use, such as {"VDD": ("INOUT", "POWER")}."""
+    """`pins` gives each port's LEF direction and use, such as {"VDD": ("INOUT", "POWER")}, and `ring`
+    the port that the block's outer p+ ring is tied to, if it has one."""
 
     name: str
     ports: list
     instances: list
     pins: dict = field(default_factory=dict)
+    ring: str = ""
 
     def __post_init__(self):
         names = [instance.name for instance in self.instances]
@@ -39,6 +41,8 @@ class Block:
                                  f"leaves {missing} open and names {extra}, which are not ports")
         if self.pins and list(self.pins) != list(self.ports):
             raise BlockError(f"{self.name}: pins {list(self.pins)} are not the ports {self.ports} in order")
+        if self.ring and self.ring not in self.ports:
+            raise BlockError(f"{self.name}: the outer ring's net {self.ring} is not a port")
         used = {net for instance in self.instances for net in instance.nets.values()}
         for port in self.ports:
             if port not in used:

@@ -81,11 +81,25 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 PASSIVE_NODES = {"r": 3, "c": 2}
 
 
-def _number(text):
+def number(text):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
     if not match:
         raise RuntimeError(f"cannot read the number {text!r}")
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def parameters(words, where):
+    """{name: value} of `key=value` words, names in lower case; a word without a value is an error."""
+    found = {}
+    for word in words:
+        key, _, value = word.partition("=")
+        if not value:
+            raise RuntimeError(f"{where}: parameter {word!r} has no value")
+        try:
+            found[key.lower()] = number(value)
+        except RuntimeError as error:
+            raise RuntimeError(f"{where}: {error}") from error
+    return found
 
 
 def _passive(line):
@@ -94,17 +108,12 @@ def _passive(line):
     nodes = PASSIVE_NODES[words[0][0].lower()]
     if len(words) < nodes + 2 or "=" in "".join(words[1:nodes + 2]):
         raise RuntimeError(f"{words[0]}: a {words[0][0].upper()} line needs {nodes} nodes and a model: {line!r}")
-    parameters = {}
-    for word in words[nodes + 2:]:
-        key, _, value = word.partition("=")
-        if not value:
-            raise RuntimeError(f"{words[0]}: parameter {word!r} has no value")
-        parameters[key.upper()] = _number(value)
+    found = {key.upper(): value for key, value in parameters(words[nodes + 2:], words[0]).items()}
     for key in ("W", "L"):
-        if key not in parameters:
+        if key not in found:
             raise RuntimeError(f"{words[0]}: no {key} on {line!r}")
-        parameters[key] *= 1e6
-    return words[nodes + 1].lower(), parameters
+        found[key] *= 1e6
+    return words[nodes + 1].lower(), found
 
 
 def read_devices(path):

@@ -1,4 +1,5 @@
-"""Draw random array descriptions and run them through signoff's DRC and LVS and the kit's KLayout LVS.
+"""Draw random array descriptions and run them through signoff's DRC and LVS, the kit's KLayout LVS,
+make check-patterns and make check-rings.
 
 The result is a score for the array compiler, never a gate. A description that fails is copied into
 tests/cases/arrays.py by hand once its cause is known.
@@ -13,6 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from spurtile import build, kitlvs, layout, netlist, tech
+from spurtile.checks import patterns
+from spurtile.checks import rings as ring_check
 from spurtile.passive import Capacitor, PassiveArray, Resistor
 from spurtile.pattern import DUMMY, RAILS, Device, MosArray, PatternError
 
@@ -169,10 +172,17 @@ def main(argv=None):
     with ThreadPoolExecutor(options.workers) as pool:
         kit = dict(zip((array.name for array in arrays), pool.map(lambda a: kit_match(a, folder), arrays)))
 
+    own = {outcome.name: [f"check-patterns: {problem}" for problem in outcome.problems]
+           for outcome in patterns.run(arrays, folder / "patterns")}
+    for array in arrays:
+        reports, general = ring_check.check(array, folder / "gds" / f"{array.name}.gds")
+        own[array.name] += [f"check-rings: {report.line()}" for report in reports if not report.passed] + general
+
     failed = failures(json.loads((ROOT / "build" / "signoff" / "probe" / "report.json").read_text()))
     clean = 0
     for array in arrays:
         problems = failed.get(array.name, []) + ([] if kit[array.name] is True else [f"kit deck: {kit[array.name]}"])
+        problems += own[array.name]
         clean += not problems
         for problem in problems:
             print(f"{array.name}: {problem}")

@@ -136,7 +136,7 @@ def opamp(sizing=None):
         Instance("BIAS", bias(sizing), {net: net for net in ["IBIAS", "TAIL", "OUT", "VSS"]}),
         Instance("RC", rc(sizing), {"N2": "N2", "NC": "NC", "VSS": "VSS"}),
         Instance("CC", cc(sizing), {"NC": "NC", "OUT": "OUT"}),
-    ], PINS)
+    ], PINS, ring="VSS")
 
 
 # drawn arrays, and the top cell with its floorplan

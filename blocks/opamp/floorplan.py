@@ -20,6 +20,8 @@ STRAP = nm(1.0)          # Metal1 straps between VSS rings
 
 def draw(layout, block):
     """Draw the op-amp top cell from its block description; returns the cell."""
+    if not block.ring:
+        raise ValueError(f"{block.name}: the floorplan closes the block in a p+ ring, but the block names no net for it")
     arrays = {instance.name: instance.cell for instance in block.instances}
     canvas = Canvas(layout, block.name)
     router = Router(canvas)
@@ -82,7 +84,7 @@ def draw(layout, block):
     # outer ring, with the VSS rings strapped to it and to each other on Metal1
     content = canvas.bbox()
     top_edge = max(content.top, vdd_track + WIRE)
-    outer = rings.draw(canvas, "psub", "VSS", (content.left, content.bottom, content.right, top_edge), EDGE)
+    outer = rings.draw(canvas, "psub", block.ring, (content.left, content.bottom, content.right, top_edge), EDGE)
     outer_left, outer_bottom = outer.centre[:2]
     bias_left, bias_bottom, _, bias_top = bias.ring
     for x in (bias_left + (bias.ring[2] - bias_left) * step // 6 for step in (1, 3, 5)):
@@ -91,8 +93,12 @@ def draw(layout, block):
     middle = (pair_bottom + pair_top) // 2
     router.wire(tech.METAL1, (pair_left, middle), (outer_left, middle), STRAP)
     router.wire(tech.METAL1, (pair_left + nm(5.0), pair_bottom), (pair_left + nm(5.0), bias_top), STRAP)
+    # Rc's ring goes down to the bias ring where that lies below it, and up to the outer ring otherwise
     rc_middle = (rc.ring[0] + rc.ring[2]) // 2
-    router.wire(tech.METAL1, (rc_middle, rc.ring[1]), (rc_middle, bias_top), STRAP)
+    if bias.ring[0] + STRAP <= rc_middle <= bias.ring[2] - STRAP:
+        router.wire(tech.METAL1, (rc_middle, rc.ring[1]), (rc_middle, bias_top), STRAP)
+    else:
+        router.wire(tech.METAL1, (rc_middle, rc.ring[3]), (rc_middle, outer.centre[3]), STRAP)
 
     # INP and INN: the pair's trunks up to the top edge
     pins_top = outer.outer[3]

@@ -18,7 +18,9 @@ and routes them, and every row of the specification is met after extraction at a
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck, and the op-amp's LEF abstract) |
-| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `signoff run` on every configuration in signoff/ and `make check-datasheet` |
+| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `make check-rings`, `make check-patterns`, `signoff run` on every configuration in signoff/ and `make check-datasheet` |
+| `make check-rings` | checks every guard ring of every built cell against its description: closed, around its own devices, in its implant or well, covered by Metal1, contacted along its length and tied through metal to its net's pin |
+| `make check-patterns` | extracts every pattern of tests/cases/patterns/ with the kit's KLayout deck and compares it with the netlister, per finger and merged, and reads the finger order back from the device positions |
 | `make check-klayout-lvs` | matches build/gds/opamp.gds against build/cdl/opamp.cdl in the kit's KLayout LVS deck, beside signoff's Magic and Netgen; it fails when the deck cannot run or its report cannot be read |
 | `make picture` | draws doc/opamp_layout.png from the op-amp's GDS with the kit's layer properties |
 | `make mc` | runs the offset row with 300 mismatch samples at every corner on the extracted op-amp (`signoff sim signoff/opamp.toml dc --samples 300`, a few minutes on 8 cores); CI runs the 30 samples of the specification instead |
@@ -30,7 +32,7 @@ and routes them, and every row of the specification is met after extraction at a
 | `make characterise` | refits the ACM table of the kit's lv devices, rppd and cap_cmim into build/sizing/devices.toml |
 | `python3 -m spurtile.lef GDS CELL --out LEF --ports NAME:DIRECTION:USE ...` | writes a LEF abstract of a cell; `make` writes build/lef/opamp.lef, and lef/opamp.lef is its committed copy, which signoff compares with the one built |
 | `python3 -m tools.start_point` | runs the loop testbench on the op-amp with the course notes' start point for Cc and Rc, for the sizing report |
-| `make probe` | draws 60 random array descriptions (seed 1: MOS, rppd and cap_cmim) and runs them through signoff's DRC and LVS and the kit's KLayout LVS; it prints a score and gates nothing |
+| `make probe` | draws 60 random array descriptions (seed 1: MOS, rppd and cap_cmim) and runs them through signoff's DRC and LVS, the kit's KLayout LVS, `make check-patterns` and `make check-rings`; it prints a score and gates nothing |
 
 ## Tools
 
@@ -109,6 +111,36 @@ The kit's KLayout deck purges a MOS device whose four terminals share one net (a
 rail), and a resistor or capacitor whose two terminals do, so a schematic compared with it goes through
 `kitlvs.purged` first. A dummy between two units keeps its
 gate on the rail and is not purged.
+
+## Own layout checks
+
+Extraction gives R and C only, so two checks of our own cover what signoff cannot see in a layout.
+
+`make check-rings` reads each built cell beside its description, which says what rings it must have.
+A MOS or rppd array has one (p+ on VSS or the body net, or n+ in an n-well on the declared well net),
+and a block has its outer ring on the net that it declares plus the ring of each placed array, on the
+block net that the array's port is joined to. In the GDS each ring must be a diffusion loop with one
+hole that holds exactly the devices it guards. It must be all p+ (under pSD) or all n+ inside an n-well
+that covers it, covered by Metal1, contacted with no stretch over 1 um without a contact, and joined
+through metal to a label of the cell's own top level on its net and on no other. Labels inside placed
+arrays are not counted, so a placed array's ring passes only where the block's own wiring reaches the
+block's pin. The check prints a line per ring with the net it reached, its contacts and the longest
+stretch without one. It found Rc's ring of the third op-amp variant tied to VSS only through the
+substrate, because the strap down to the bias ring missed a bias row narrower than the arrays above
+it, and the floorplan now straps Rc up to the outer ring in that case.
+
+`make check-patterns` draws every pattern of tests/cases/patterns/patterns.py (the op-amp's arrays,
+the sixteen regression arrays and the arrays of the three variants) into one GDS, which the kit's
+KLayout deck extracts once, without simplification and with the position of every device. For each
+pattern, the netlister's CDL and the extraction must hold the same devices, counted per gate finger
+(a two-finger unit is two fingers) and again after parallel devices are merged on both sides by one
+rule (one model and length, the same nets on the same terminals, source and drain either way round).
+Devices with every terminal on one net are set aside on both sides and counted, because the deck
+drops them. The readback then names each extracted device by its nets and reads the rows from the top
+down and each row from the left, so `DABBAD` with its first two units swapped reads `DBABAD`. The
+segments of an rppd string are found by following the string from one named net through its unnamed
+joints to the next. The deck does not compare the patterns with their CDL here. signoff's LVS does
+that for every array, alone or inside its op-amp variant.
 
 ## Op-amp benches
 
