@@ -4,7 +4,7 @@ CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
 SOURCES := blocks.opamp.cells tests/cases/arrays.py tests/cases/opamp_variants.py
 
 .PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs picture \
-	mc datasheet check-datasheet check-rings check-patterns
+	mc datasheet check-datasheet check-rings check-patterns probe-sizings
 
 all: layouts
 
@@ -63,6 +63,10 @@ pending:
 
 probe:
 	$(PYTHON) -m tools.probe_arrays --count 60 --seed 1 --out build/probe
+
+# the op-amp floorplan on 100 random sizings, each matched in the kit's KLayout deck; a score, not a gate
+probe-sizings:
+	$(PYTHON) -m tools.probe_sizings --count 100 --seed 1 --workers 4 --out build/probe_sizings
 
 check: test check-sizing check-klayout-lvs check-rings check-patterns signoff check-datasheet
 

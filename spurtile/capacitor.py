@@ -36,7 +36,7 @@ def draw(layout, array, ring=False):
     if ring:
         raise ValueError(f"{array.name}: a cap_cmim array has no devices in the substrate and takes no ring")
     canvas = Canvas(layout, array.name)
-    drawn = Drawn(canvas)
+    drawn = Drawn(canvas, trunk_layer=tech.TOPMETAL1, trunk_width=STRAP)
     width, length = nm(array.width), nm(array.length)
     pitch_x = column_pitch(array)
     columns = len(array.pattern[0])

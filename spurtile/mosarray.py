@@ -39,6 +39,8 @@ class Drawn:
     units: list = field(default_factory=list)
     activ: list = field(default_factory=list)
     span: tuple = (0, 0)
+    trunk_layer: tuple = tech.METAL3
+    trunk_width: int = BUS
 
     @property
     def cell(self):

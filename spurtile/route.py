@@ -1,10 +1,12 @@
 """Explicit routing in a block's top cell: straight wires, via stacks and placed arrays."""
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from spurtile import tech
+from spurtile.connectivity import Nets
 from spurtile.layout import nm
 
 WIRE = nm(tech.BUS)
@@ -17,6 +19,13 @@ PAD = {tech.METAL1: WIRE, tech.METAL2: WIRE, tech.METAL3: WIRE, tech.METAL4: WIR
        tech.TOPMETAL2: nm(tech.TM2_A)}
 # TopMetal1 must also enclose a TopVia1 by TV1.d and a TopVia2 by TV2.c, both inside 2 um
 
+# least space between wires of two nets on one metal: the wide-line rules, since a wire is over 0.39 um
+SPACE = {tech.METAL1: nm(tech.M1_E), tech.METAL2: nm(tech.MN_E), tech.METAL3: nm(tech.MN_E),
+         tech.METAL4: nm(tech.MN_E), tech.METAL5: nm(tech.MN_E), tech.TOPMETAL1: nm(tech.TM1_B),
+         tech.TOPMETAL2: nm(tech.TM2_B)}
+NAMES = {tech.METAL1: "Metal1", tech.METAL2: "Metal2", tech.METAL3: "Metal3", tech.METAL4: "Metal4",
+         tech.METAL5: "Metal5", tech.TOPMETAL1: "TopMetal1", tech.TOPMETAL2: "TopMetal2"}
+
 
 @dataclass
 class Placed:
@@ -26,6 +35,13 @@ class Placed:
     drawn: object
     dx: int
     dy: int
+    nets: dict = None
+
+    def block_net(self, net):
+        """The block's name for a net of the array: its port's net, or a name of its own for an inner net."""
+        if self.nets is None:
+            return net
+        return self.nets.get(net, f"{self.name}.{net}")
 
     def bus(self, net, last=False):
         """Absolute y of the first (or last) bus of `net`."""
@@ -67,41 +83,103 @@ class Placed:
         return left + self.dx, bottom + self.dy, right + self.dx, top + self.dy
 
 
+def gap(box, other):
+    """Distance between two boxes, zero where they touch or overlap."""
+    dx = max(0, other.left - box.right, box.left - other.right)
+    dy = max(0, other.bottom - box.top, box.bottom - other.top)
+    return math.hypot(dx, dy)
+
+
 class Router:
+    """Draws the wires of a top cell. A wire, stack or track given its net is remembered, so that
+    `clashes` can tell where two nets come too close."""
+
     def __init__(self, canvas):
         self.canvas = canvas
+        self.shapes = []
 
-    def place(self, name, drawn, left, bottom):
-        """Place a drawn array with its bounding box's lower-left corner at (left, bottom)."""
+    def _box(self, layer, left, bottom, right, top, net):
+        self.canvas.box(layer, left, bottom, right, top)
+        if net:
+            self.shapes.append((layer, db.Box(left, bottom, right, top), net))
+
+    def clashes(self):
+        """(layer, net, other net, place, gap in nm) wherever the remembered shapes of one net stand closer
+        than the layer's spacing to each other without joining, or those of two nets come that close."""
+        found = []
+        for layer in dict.fromkeys(layer for layer, _, _ in self.shapes):
+            space = SPACE[layer]
+            nets = {}
+            for other_layer, box, net in self.shapes:
+                if other_layer == layer:
+                    nets.setdefault(net, db.Region()).insert(box)
+            for net, shapes in nets.items():
+                shapes.merge()
+                for pair in shapes.space_check(space).each():
+                    found.append((layer, net, net, pair.bbox(), pair.distance()))
+            names = list(nets)
+            for index, net in enumerate(names):
+                for other in names[index + 1:]:
+                    touching = nets[net].interacting(nets[other])
+                    for polygon in touching.each():
+                        found.append((layer, net, other, polygon.bbox(), 0))
+                    for pair in nets[net].separation_check(nets[other], space).each():
+                        found.append((layer, net, other, pair.bbox(), pair.distance()))
+        return found
+
+    def verify(self, name):
+        """Raise a ValueError where the remembered wires clash, or where the cell's wiring joins two labels."""
+        for layer, net, other, box, distance in self.clashes():
+            raise ValueError(f"{name}: the floorplan brings {net} and {other} within {distance / 1000:g} um on "
+                             f"{NAMES[layer]} near ({box.center().x / 1000:g}, {box.center().y / 1000:g}) um")
+        for shorted in Nets(self.canvas.layout, self.canvas.cell).shorts():
+            raise ValueError(f"{name}: the floorplan joins " + " and ".join(
+                f"{net} (labelled at {point.x / 1000:g}, {point.y / 1000:g} um)" for net, point in shorted))
+
+    def place(self, name, drawn, left, bottom, nets=None):
+        """Place a drawn array with its bounding box's lower-left corner at (left, bottom). `nets` maps
+        its ports to the block's nets, and its trunks are remembered on those."""
         box = drawn.cell.bbox()
         dx, dy = left - box.left, bottom - box.bottom
         self.canvas.cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(db.Vector(dx, dy))))
-        return Placed(name, drawn, dx, dy)
+        placed = Placed(name, drawn, dx, dy, nets)
+        half = drawn.trunk_width // 2
+        for net, x in drawn.trunks.items():
+            ys = [bus.y for bus in drawn.buses if bus.net == net]
+            self.shapes.append((drawn.trunk_layer, db.Box(x - half, min(ys) - half, x + half, max(ys) + half).moved(
+                db.Vector(dx, dy)), placed.block_net(net)))
+        return placed
 
-    def wire(self, layer, start, end, width=WIRE):
+    def wire(self, layer, start, end, width=WIRE, net=None):
         """A straight wire from `start` to `end`, reaching half its width past both."""
         (x1, y1), (x2, y2) = start, end
         if x1 != x2 and y1 != y2:
             raise ValueError(f"wire on {layer} from {start} to {end} is neither horizontal nor vertical")
         half = width // 2
-        self.canvas.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+        self._box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half, net)
 
     def rise(self, placed, net, y):
         """Metal3 from `net` of a placed array to height `y`; returns its x."""
         x, low, high = placed.riser(net)
         if net not in placed.drawn.trunks:
-            self.stack(x, low, tech.METAL2, tech.METAL3)
+            self.stack(x, low, tech.METAL2, tech.METAL3, placed.block_net(net))
         if not low <= y <= high:
-            self.wire(tech.METAL3, (x, low if y < low else high), (x, y))
+            self.wire(tech.METAL3, (x, low if y < low else high), (x, y), net=placed.block_net(net))
         return x
 
-    def track(self, y, taps):
+    def track(self, y, taps, net=None):
         """A Metal4 track at height `y` across every Metal3 riser in `taps`, with a via onto each."""
-        self.wire(tech.METAL4, (min(taps), y), (max(taps), y))
+        self.wire(tech.METAL4, (min(taps), y), (max(taps), y), net=net)
         for x in taps:
-            self.stack(x, y, tech.METAL3, tech.METAL4)
+            self.stack(x, y, tech.METAL3, tech.METAL4, net)
 
-    def stack(self, x, y, lower, upper):
+        # risers closer than the spacing are joined across the track, which leaves no narrow gap
+        ordered = sorted(taps)
+        for left, right in zip(ordered, ordered[1:]):
+            if 0 < right - left < WIRE + SPACE[tech.METAL3]:
+                self._box(tech.METAL3, left, y - WIRE // 2, right, y + WIRE // 2, net)
+
+    def stack(self, x, y, lower, upper, net=None):
         """Cuts from metal `lower` up to metal `upper` at (x, y), with a pad on every metal between."""
         first, last = tech.METALS.index(lower), tech.METALS.index(upper)
         if first >= last:
@@ -112,7 +190,7 @@ class Router:
             self.canvas.box(cut, x - half, y - half, x + half, y + half)
             for metal in (tech.METALS[index], tech.METALS[index + 1]):
                 pad = PAD[metal] // 2
-                self.canvas.box(metal, x - pad, y - pad, x + pad, y + pad)
+                self._box(metal, x - pad, y - pad, x + pad, y + pad, net)
 
     def label(self, layer, net, x, y, size=WIRE):
         half = size // 2

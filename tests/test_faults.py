@@ -39,5 +39,8 @@ def test_patch_applies_to_the_tree(patch):
 def test_stale_patch_is_seen(tmp_path):
     shutil.copytree(ROOT / "blocks", tmp_path / "blocks", ignore=shutil.ignore_patterns("__pycache__"))
     floorplan = tmp_path / "blocks" / "opamp" / "floorplan.py"
-    floorplan.write_text(floorplan.read_text().replace("router.track(n2_track, n2_taps)", "router.track(n2_track, n2_taps)  # moved"))
+    text = floorplan.read_text()
+    line = 'router.track(n2_track, n2_taps, "N2")'
+    assert line in text
+    floorplan.write_text(text.replace(line, line + "  # moved"))
     assert dry_run("tests/faults/delete_rc.patch", tmp_path).returncode != 0

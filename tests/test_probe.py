@@ -44,3 +44,22 @@ def test_draws_repeat_for_a_seed():
         return drawn
     assert names(7) == names(7)
     assert names(7) != names(8)
+
+
+def test_random_sizings_repeat_for_a_seed_and_stay_on_grid():
+    from tools import probe_sizings
+    first, again = probe_sizings.sizing(random.Random(7)), probe_sizings.sizing(random.Random(7))
+    assert first == again
+    for section in ("pair", "load", "m6", "bias"):
+        for key in ("finger", "length"):
+            assert abs(first[section][key] / 0.005 - round(first[section][key] / 0.005)) < 1e-6
+    assert first["pair"]["units"] % 2 == 0 and first["bias"]["sink_units"] % 2 == 0
+
+
+def test_refused_sizing_is_scored_with_its_reason(tmp_path, monkeypatch):
+    from tools import probe_sizings
+
+    def refuse(layout, block):
+        raise ValueError("no room")
+    monkeypatch.setattr(probe_sizings.floorplan, "draw", refuse)
+    assert probe_sizings.try_one(3, tmp_path) == (3, "refused", "no room")

@@ -115,15 +115,26 @@ def rc(sizing=None):
         ports=["N2", "NC", "VSS"])
 
 
+def plate_rows(plates, letter="C", most=8):
+    """Rows of at most `most` plates, as few rows as that allows and as even as they can be. A short
+    last row is filled out with dummies at both ends, so every row has the same columns."""
+    if plates < 1:
+        raise ValueError(f"Cc needs at least one plate, not {plates}")
+    rows = -(-plates // most)
+    columns = -(-plates // rows)
+    last = plates - (rows - 1) * columns
+    left = (columns - last) // 2
+    return [letter * columns] * (rows - 1) + [DUMMY * left + letter * last + DUMMY * (columns - last - left)]
+
+
 def cc(sizing=None):
     sizing = sizing or read_sizing()
     size = sizing["cc"]
-    # two rows of plates, so that Cc is no taller than the pair beside it
-    columns = next(count for count in (8, 6, 4, 3, 2, 1) if size["plates"] % count == 0)
+    # dummy plates sit on OUT, which the bottom plates already reach
     return PassiveArray(
         name="opamp_cc", kind="cap_cmim", width=size["side"], length=size["side"],
-        pattern=["C" * columns] * (size["plates"] // columns),
-        devices={"C": Capacitor("CC", top="NC", bottom="OUT")},
+        pattern=plate_rows(size["plates"]),
+        devices={"C": Capacitor("CC", top="NC", bottom="OUT")}, dummy="OUT",
         ports=["NC", "OUT"])
 
 

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from spurtile import build, rings, tech
 from spurtile.layout import Canvas, nm
-from spurtile.route import WIRE, Router
+from spurtile.route import SPACE, WIRE, Router
 
 GAP = nm(3.0)            # between neighbouring arrays
 CHANNEL = nm(4.0)        # between the bias row and the arrays above it
@@ -18,55 +18,73 @@ STACKS = 3               # VDD stacks on each n-well ring
 STRAP = nm(1.0)          # Metal1 straps between VSS rings
 
 
+def channel_order(pair, m6, bias, cc_out_x):
+    """(lower, upper) of the OUT and TAIL tracks in the channel, OUT below where that is clear."""
+    above = {"TAIL": [pair.riser("TAIL")[0]], "OUT": [m6.riser("OUT")[0], cc_out_x]}
+    below = {"TAIL": [bias.riser("TAIL")[0]], "OUT": [bias.riser("OUT")[0]]}
+    clear = WIRE + SPACE[tech.METAL3]
+    for lower, upper in (("OUT", "TAIL"), ("TAIL", "OUT")):
+        if all(abs(x - other) >= clear for x in above[lower] for other in below[upper]):
+            return lower, upper
+    raise ValueError(f"the upper row's OUT and TAIL risers both land on the bias row's TAIL and OUT risers "
+                     f"(x {above['OUT']} and {above['TAIL']} against {below['TAIL']} and {below['OUT']} nm), "
+                     f"so neither order of the channel tracks is clear")
+
+
 def draw(layout, block):
     """Draw the op-amp top cell from its block description; returns the cell."""
     if not block.ring:
         raise ValueError(f"{block.name}: the floorplan closes the block in a p+ ring, but the block names no net for it")
     arrays = {instance.name: instance.cell for instance in block.instances}
+    nets = {instance.name: instance.nets for instance in block.instances}
     canvas = Canvas(layout, block.name)
     router = Router(canvas)
     drawn = {name: build.draw(layout, cell) for name, cell in arrays.items()}
 
     # bias row, then the upper row from the left
-    bias = router.place("BIAS", drawn["BIAS"], 0, 0)
+    bias = router.place("BIAS", drawn["BIAS"], 0, 0, nets["BIAS"])
     row = bias.box.top + CHANNEL
-    pair = router.place("PAIR", drawn["PAIR"], 0, row)
-    load = router.place("LOAD", drawn["LOAD"], pair.box.right + GAP, row)
-    m6 = router.place("M6", drawn["M6"], load.box.right + GAP, row)
-    rc = router.place("RC", drawn["RC"], m6.box.right + GAP, row)
-    cc = router.place("CC", drawn["CC"], rc.box.right + GAP, row)
+    pair = router.place("PAIR", drawn["PAIR"], 0, row, nets["PAIR"])
+    load = router.place("LOAD", drawn["LOAD"], pair.box.right + GAP, row, nets["LOAD"])
+    m6 = router.place("M6", drawn["M6"], load.box.right + GAP, row, nets["M6"])
+    rc = router.place("RC", drawn["RC"], m6.box.right + GAP, row, nets["RC"])
+    cc = router.place("CC", drawn["CC"], rc.box.right + GAP, row, nets["CC"])
 
-    # tracks
-    out_track = bias.box.top + CHANNEL // 3
-    tail_track = bias.box.top + 2 * CHANNEL // 3
+    # tracks: OUT and TAIL cross the channel, and the upper row's risers of the lower track pass the upper
+    # track's level, so the order is the one in which they miss the bias row's risers of the upper track
+    cc_out_x = cc.box.left + nm(1.0)
+    lower, upper = channel_order(pair, m6, bias, cc_out_x)
+    tracks = {lower: bias.box.top + CHANNEL // 3, upper: bias.box.top + 2 * CHANNEL // 3}
+    out_track, tail_track = tracks["OUT"], tracks["TAIL"]
     n1_track = max(pair.riser("N1")[1], load.riser("N1")[1]) + WIRE
     n2_track = n1_track + nm(3.0)
 
     # TAIL: the pair and the bias row meet on a channel track
     tail_taps = [router.rise(pair, "TAIL", tail_track), router.rise(bias, "TAIL", tail_track)]
-    router.track(tail_track, tail_taps)
+    router.track(tail_track, tail_taps, "TAIL")
 
     # N1 from the pair's trunk to the load's
     n1_taps = [router.rise(pair, "N1", n1_track), router.rise(load, "N1", n1_track)]
-    router.track(n1_track, n1_taps)
+    router.track(n1_track, n1_taps, "N1")
 
     # N2 from the pair to risers on the load, M6 and Rc
     n2_taps = [router.rise(array, "N2", n2_track) for array in (pair, load, m6, rc)]
-    router.track(n2_track, n2_taps)
+    router.track(n2_track, n2_taps, "N2")
 
     # NC from Rc up to Cc's lowest top-plate bus on TopMetal2
     nc_y = cc.bus("NC", last=True)
     nc_x = router.rise(rc, "NC", nc_y)
-    router.stack(nc_x, nc_y, tech.METAL3, tech.TOPMETAL2)
-    router.wire(tech.TOPMETAL2, (nc_x, nc_y), (cc.box.left + nm(tech.TM2_A), nc_y), nm(tech.TM2_A))
+    router.stack(nc_x, nc_y, tech.METAL3, tech.TOPMETAL2, "NC")
+    router.wire(tech.TOPMETAL2, (nc_x, nc_y), (cc.box.left + nm(tech.TM2_A), nc_y), nm(tech.TM2_A), "NC")
 
-    # OUT: M6, Cc's bottom plates and the bias row's sink meet on a channel track, and M6's riser runs on to the pin
+    # OUT: M6, Cc's bottom plates and the bias row's sink meet on a channel track, and the sink's riser runs
+    # on down to the pin, so that no riser of the upper row crosses the bias row
     out_x = router.rise(m6, "OUT", out_track)
-    cc_out_x = cc.box.left + nm(1.0)
     cc_out_y = cc.bus("OUT", last=True)
-    router.wire(tech.METAL3, (cc_out_x, out_track), (cc_out_x, cc_out_y))
-    router.stack(cc_out_x, cc_out_y, tech.METAL3, tech.METAL4)
-    router.track(out_track, [out_x, cc_out_x, router.rise(bias, "OUT", out_track)])
+    router.wire(tech.METAL3, (cc_out_x, out_track), (cc_out_x, cc_out_y), net="OUT")
+    router.stack(cc_out_x, cc_out_y, tech.METAL3, tech.METAL4, "OUT")
+    sink_x = router.rise(bias, "OUT", out_track)
+    router.track(out_track, [out_x, cc_out_x, sink_x], "OUT")
 
     # VDD: stacks on the top of each n-well ring up to one Metal5 track, above every signal track
     for array in (load, m6):
@@ -77,9 +95,9 @@ def draw(layout, block):
         left, _, right, top = array.ring
         for step in range(STACKS):
             x = left + (right - left) * (2 * step + 1) // (2 * STACKS)
-            router.stack(x, top, tech.METAL1, tech.METAL5)
-            router.wire(tech.METAL5, (x, top), (x, vdd_track))
-    router.wire(tech.METAL5, (load.ring[0], vdd_track), (m6.ring[2], vdd_track))
+            router.stack(x, top, tech.METAL1, tech.METAL5, "VDD")
+            router.wire(tech.METAL5, (x, top), (x, vdd_track), net="VDD")
+    router.wire(tech.METAL5, (load.ring[0], vdd_track), (m6.ring[2], vdd_track), net="VDD")
 
     # outer ring, with the VSS rings strapped to it and to each other on Metal1
     content = canvas.bbox()
@@ -88,17 +106,17 @@ def draw(layout, block):
     outer_left, outer_bottom = outer.centre[:2]
     bias_left, bias_bottom, _, bias_top = bias.ring
     for x in (bias_left + (bias.ring[2] - bias_left) * step // 6 for step in (1, 3, 5)):
-        router.wire(tech.METAL1, (x, outer_bottom), (x, bias_bottom), STRAP)
+        router.wire(tech.METAL1, (x, outer_bottom), (x, bias_bottom), STRAP, block.ring)
     pair_left, pair_bottom, _, pair_top = pair.ring
     middle = (pair_bottom + pair_top) // 2
-    router.wire(tech.METAL1, (pair_left, middle), (outer_left, middle), STRAP)
-    router.wire(tech.METAL1, (pair_left + nm(5.0), pair_bottom), (pair_left + nm(5.0), bias_top), STRAP)
+    router.wire(tech.METAL1, (pair_left, middle), (outer_left, middle), STRAP, block.ring)
+    router.wire(tech.METAL1, (pair_left + nm(5.0), pair_bottom), (pair_left + nm(5.0), bias_top), STRAP, block.ring)
     # Rc's ring goes down to the bias ring where that lies below it, and up to the outer ring otherwise
     rc_middle = (rc.ring[0] + rc.ring[2]) // 2
     if bias.ring[0] + STRAP <= rc_middle <= bias.ring[2] - STRAP:
-        router.wire(tech.METAL1, (rc_middle, rc.ring[1]), (rc_middle, bias_top), STRAP)
+        router.wire(tech.METAL1, (rc_middle, rc.ring[1]), (rc_middle, bias_top), STRAP, block.ring)
     else:
-        router.wire(tech.METAL1, (rc_middle, rc.ring[3]), (rc_middle, outer.centre[3]), STRAP)
+        router.wire(tech.METAL1, (rc_middle, rc.ring[3]), (rc_middle, outer.centre[3]), STRAP, block.ring)
 
     # INP and INN: the pair's trunks up to the top edge
     pins_top = outer.outer[3]
@@ -106,17 +124,20 @@ def draw(layout, block):
         x = router.rise(pair, net, pins_top - WIRE // 2)
         router.label(tech.METAL3, net, x, pins_top - WIRE // 2)
     pins_bottom = outer.outer[1] + WIRE // 2
-    router.wire(tech.METAL3, (out_x, out_track), (out_x, pins_bottom))
+    router.rise(bias, "OUT", pins_bottom)
     ibias_x = router.rise(bias, "IBIAS", pins_bottom)
 
     # labels: ports, then the nets that benches probe
-    router.label(tech.METAL3, "OUT", out_x, pins_bottom)
+    router.label(tech.METAL3, "OUT", sink_x, pins_bottom)
     router.label(tech.METAL3, "IBIAS", ibias_x, pins_bottom)
     router.label(tech.METAL5, "VDD", (load.ring[0] + m6.ring[2]) // 2, vdd_track)
     router.label(tech.METAL4, "N1", sum(n1_taps) // 2, n1_track)
     router.label(tech.METAL4, "N2", (n2_taps[0] + n2_taps[1]) // 2, n2_track)
     router.label(tech.METAL4, "TAIL", sum(tail_taps) // 2, tail_track)
     router.label(tech.TOPMETAL2, "NC", (nc_x + cc.box.left) // 2, nc_y, nm(tech.TM2_A))
+
+    # two nets too close on one metal, or joined anywhere, refuse the sizing before any file is written
+    router.verify(block.name)
 
     # the outer ring's lower-left corner becomes the origin
     canvas.merge()

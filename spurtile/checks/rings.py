@@ -15,6 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from spurtile import build, tech
+from spurtile.connectivity import Nets, region
 from spurtile.block import Block
 from spurtile.passive import PassiveArray
 from spurtile.pattern import MosArray
@@ -24,7 +25,6 @@ from spurtile.pattern import MosArray
 CONTACT_GAP = 1.0
 
 KINDS = {"psub": "p+ ring", "nwell": "n+ ring in an n-well"}
-CONDUCTORS = [tech.METAL1, tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5, tech.TOPMETAL1, tech.TOPMETAL2]
 
 
 class RingError(RuntimeError):
@@ -113,16 +113,10 @@ def read(gds, name):
     return layout, top
 
 
-def _region(layout, cell, layer, transform=None):
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-    region.merge()
-    return region.transformed(transform) if transform is not None else region
-
-
 def devices(layout, cell, transform=None):
     """Gates, rppd bodies and MIM plates of a cell and its subcells."""
-    gates = _region(layout, cell, tech.GATPOLY, transform) & _region(layout, cell, tech.ACTIV, transform)
-    return gates + _region(layout, cell, tech.POLYRES, transform) + _region(layout, cell, tech.MIM, transform)
+    gates = region(layout, cell, tech.GATPOLY, transform) & region(layout, cell, tech.ACTIV, transform)
+    return gates + region(layout, cell, tech.POLYRES, transform) + region(layout, cell, tech.MIM, transform)
 
 
 def placements(layout, top, name):
@@ -177,72 +171,20 @@ def longest_stretch(hole, centres):
     return max(gaps)
 
 
-class Nets:
-    """Metal connectivity of a flat copy of the cell, with the top cell's own labels only."""
-
-    def __init__(self, layout, top, diffusion):
-        flat = db.Layout()
-        flat.dbu = layout.dbu
-        cell = flat.create_cell(top.name)
-        layers = {}
-        for layer in [tech.ACTIV, tech.GATPOLY, tech.CONT] + CONDUCTORS + tech.CUTS:
-            index = flat.layer(*layer)
-            source = diffusion if layer == tech.ACTIV else _region(layout, top, layer)
-            cell.shapes(index).insert(source)
-            layers[layer] = index
-        self.labels = []
-        for metal in CONDUCTORS:
-            index = flat.layer(*tech.TEXT[metal])
-            for shape in top.shapes(layout.layer(*tech.TEXT[metal])).each():
-                if shape.is_text():
-                    cell.shapes(index).insert(shape.text)
-                    self.labels.append((metal, shape.text))
-
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
-        self.regions = {layer: self.l2n.make_polygon_layer(index, f"{layer[0]}_{layer[1]}")
-                        for layer, index in layers.items()}
-        regions = self.regions
-        self.l2n.connect(regions[tech.ACTIV], regions[tech.CONT])
-        self.l2n.connect(regions[tech.GATPOLY], regions[tech.CONT])
-        self.l2n.connect(regions[tech.CONT], regions[tech.METAL1])
-        for lower, cut, upper in zip(CONDUCTORS, tech.CUTS, CONDUCTORS[1:]):
-            self.l2n.connect(regions[lower], regions[cut])
-            self.l2n.connect(regions[cut], regions[upper])
-        for layer in regions.values():
-            self.l2n.connect(layer)
-        self.l2n.extract_netlist()
-
-    def net(self, layer, point):
-        return self.l2n.probe_net(self.regions[layer], point)
-
-    def reached(self, layer, point):
-        """Strings of the top cell's labels on the net at `point` of `layer`."""
-        net = self.net(layer, point)
-        if net is None:
-            return []
-        found = []
-        for metal, text in self.labels:
-            other = self.net(metal, text.position())
-            if other is not None and other.cluster_id == net.cluster_id:
-                found.append(text.string)
-        return sorted(set(found))
-
-
 def check(item, gds):
     """A report for every ring that `item` declares, and the problems that belong to no single ring."""
     rings = expected(item)
     layout, top = read(gds, item.name)
     dbu = layout.dbu
-    activ = _region(layout, top, tech.ACTIV)
-    implant = _region(layout, top, tech.PSD)
-    well = _region(layout, top, tech.NWELL)
-    metal1 = _region(layout, top, tech.METAL1)
+    activ = region(layout, top, tech.ACTIV)
+    implant = region(layout, top, tech.PSD)
+    well = region(layout, top, tech.NWELL)
+    metal1 = region(layout, top, tech.METAL1)
     contacts = db.Region(top.begin_shapes_rec(layout.layer(*tech.CONT)))
     everything = devices(layout, top)
     loops = [polygon for polygon in activ.each() if polygon.holes() > 0]
 
-    # a gate splits its diffusion into source and drain
-    nets = Nets(layout, top, activ - _region(layout, top, tech.GATPOLY))
+    nets = Nets(layout, top)
 
     reports, taken, general = [], {}, []
     by_cell = {}

@@ -18,6 +18,22 @@ CHANGES = {
                  "m6": {"units": 1, "finger": 4.0, "length": 0.13},
                  "bias": {"tail_units": 2, "sink_units": 2, "finger": 0.5, "length": 0.13},
                  "rc": {"segments": 1, "width": 0.5, "length": 0.5}, "cc": {"plates": 1, "side": 1.2}},
+    # a prime plate count and a long bias row, one of 22 random sizings, whose OUT once shorted to IBIAS
+    "opamp_v4": {"load": {"units": 2, "finger": 6.835, "length": 0.505},
+                 "bias": {"tail_units": 4, "sink_units": 4, "finger": 7.425, "length": 6.05},
+                 "cc": {"plates": 19, "side": 8.05}},
+    # random sizings: the upper row's OUT riser once landed on the bias row's TAIL riser in the channel,
+    # and the next once drew a false short between N2, NC and VSS in the floorplan's own net check
+    "opamp_v5": {"pair": {"units": 2, "finger": 6.35, "length": 0.13},
+                 "load": {"units": 4, "finger": 14.835, "length": 0.965},
+                 "m6": {"units": 2, "finger": 13.34, "length": 1.0},
+                 "bias": {"tail_units": 8, "sink_units": 8, "finger": 9.44, "length": 1.3},
+                 "rc": {"segments": 2, "width": 2.675, "length": 3.5}, "cc": {"plates": 17, "side": 5.095}},
+    "opamp_v6": {"pair": {"units": 8, "finger": 3.655, "length": 9.925},
+                 "load": {"units": 6, "finger": 17.98, "length": 0.945},
+                 "m6": {"units": 5, "finger": 7.98, "length": 2.23},
+                 "bias": {"tail_units": 2, "sink_units": 4, "finger": 8.11, "length": 8.415},
+                 "rc": {"segments": 4, "width": 2.87, "length": 9.875}, "cc": {"plates": 21, "side": 3.01}},
 }
 
 

@@ -33,6 +33,7 @@ and routes them, and every row of the specification is met after extraction at a
 | `python3 -m spurtile.lef GDS CELL --out LEF --ports NAME:DIRECTION:USE ...` | writes a LEF abstract of a cell; `make` writes build/lef/opamp.lef, and lef/opamp.lef is its committed copy, which signoff compares with the one built |
 | `python3 -m tools.start_point` | runs the loop testbench on the op-amp with the course notes' start point for Cc and Rc, for the sizing report |
 | `make probe` | draws 60 random array descriptions (seed 1: MOS, rppd and cap_cmim) and runs them through signoff's DRC and LVS, the kit's KLayout LVS, `make check-patterns` and `make check-rings`; it prints a score and gates nothing |
+| `make probe-sizings` | draws the op-amp on 100 random sizings (seed 1) and matches each in the kit's KLayout LVS deck; it prints a score and gates nothing |
 
 ## Tools
 
@@ -82,23 +83,46 @@ input pair, the mirror load, M6, Rc and Cc. Wires are straight: Metal3 runs vert
 horizontally. Each array is reached by a Metal3 riser, which is its own trunk where a net has one, or
 else a column of its own over the array's left end with a via onto the net's only bus. TAIL and OUT
 meet the bias mirror on two Metal4 tracks in the channel, N1 and N2 run on Metal4 tracks across the
-upper row, and NC reaches Cc's top plates on TopMetal2. The n-well rings of the load and M6 are tied
+upper row, and NC reaches Cc's top plates on TopMetal2. The upper row's risers of the lower channel
+track pass the level of the upper one, where the bias mirror's risers of the upper track rise, so the
+floorplan puts OUT on the lower track unless that brings an OUT riser onto a TAIL riser, and then
+TAIL. Two risers of one net closer than the Metal3 spacing are joined across their track. The n-well rings of the load and M6 are tied
 to a Metal5 VDD track above them, and the p+ rings of the pair, the bias mirror and Rc are strapped on
-Metal1 to an outer p+ ring on VSS. INP and INN leave at the top edge on Metal3, OUT and IBIAS at the
-bottom edge, VDD is the Metal5 track and VSS the outer ring. N1, N2, TAIL and NC are labelled where
+Metal1 to an outer p+ ring on VSS. Rc's ring is strapped down to the bias ring where that lies below
+it, and up to the outer ring otherwise. INP and INN leave at the top edge on Metal3, and OUT and IBIAS
+at the bottom edge on the bias mirror's own risers, so no riser of the upper row crosses the bias
+mirror. VDD is the Metal5 track and VSS the outer ring. N1, N2, TAIL and NC are labelled where
 the benches can probe them. The outer ring's lower-left corner is the cell's origin, and the LEF
 abstract keeps that origin.
 
-tests/cases/opamp_variants.py draws the same floorplan on three other sizings (three pair rows and a
-longer Rc, a one-row pair with a single minimum Rc segment, and minimum lengths with a bias row
-narrower than the arrays above it), and signoff/arrays.toml holds them to DRC, LVS and extraction.
-The floorplan refuses a sizing where a riser finds no room beside an array's trunks or where the N1
-and N2 tracks would run into the VDD stacks.
+Cc's plates stand in rows of at most eight, in as few rows as that allows and as even as they can
+be, so 16 plates are two rows of eight and 19 are two rows of seven over a row of five, filled out to
+seven with a dummy plate at each end. The dummy plates have both terminals on OUT, which the bottom
+plates reach already. Cc is still taller than the pair beside it in the committed sizing (27.9 um
+against 23.4 um for two rows of 8 um plates), and a single row of sixteen plates, the only
+arrangement that would be shorter, would make the cell about 40 percent wider.
+
+tests/cases/opamp_variants.py draws the same floorplan on six other sizings, and signoff/arrays.toml
+holds them to DRC, LVS and extraction. The first three have three pair rows and a longer Rc, a
+one-row pair with a single minimum Rc segment, and minimum lengths with a bias row narrower than the
+arrays above it. The other three came from random sizings. The fourth, with 19 plates and a long bias
+row, once shorted OUT to IBIAS, because M6's OUT riser ran on down through the bias mirror onto its
+IBIAS riser. The fifth needs TAIL below OUT in the channel, and the sixth drew a false short in the
+floorplan's own net check until every layer went into it as convex pieces.
+
+Before it returns, the floorplan checks its own wires. Wires of two nets that touch or come within the
+wide-line spacing of their metal, and wires of one net that come that close without joining, refuse
+the sizing with a ValueError that names the nets and the place. So does any pair of labels that its
+wiring joins, traced through diffusion, poly and every metal. It also refuses a sizing where a riser
+finds no room beside an array's trunks, where the N1 and N2 tracks would run into the VDD stacks, or
+where neither order of the channel tracks is clear. `make probe-sizings` (seeds 1 to 100) drew 91
+sizings that match in the kit's KLayout LVS deck and refused 9, five for the pair's LU.b reach and four
+for the VDD stacks.
 
 ## Regression set
 
 signoff/arrays.toml holds sixteen small arrays described in tests/cases/arrays.py, built by `make`
-beside the blocks, and the three op-amp variants. Six of them once failed DRC or LVS in a random probe: a dummy between units of one
+beside the blocks, and the six op-amp variants. Six of them once failed DRC or LVS in a random probe: a dummy between units of one
 source, rows of unequal width, PMOS rows without a dummy on a declared dummy net, and cap_cmim plates
 1.14 um wide. Six cover minimum sizes, two rows, a dummy in mid-row and a PMOS on a declared well, and
 four are rppd and cap_cmim arrays at minimum size and in two rows, with two interleaved devices,
@@ -130,7 +154,7 @@ substrate, because the strap down to the bias ring missed a bias row narrower th
 it, and the floorplan now straps Rc up to the outer ring in that case.
 
 `make check-patterns` draws every pattern of tests/cases/patterns/patterns.py (the op-amp's arrays,
-the sixteen regression arrays and the arrays of the three variants) into one GDS, which the kit's
+the sixteen regression arrays and the arrays of the six variants) into one GDS, which the kit's
 KLayout deck extracts once, without simplification and with the position of every device. For each
 pattern, the netlister's CDL and the extraction must hold the same devices, counted per gate finger
 (a two-finger unit is two fingers) and again after parallel devices are merged on both sides by one
