@@ -1,6 +1,5 @@
 """Explicit routing in a block's top cell: straight wires, via stacks and placed arrays."""
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -81,13 +80,6 @@ class Placed:
         """Left, bottom, right, top of the array's ring centre line, absolute."""
         left, bottom, right, top = self.drawn.ring.centre
         return left + self.dx, bottom + self.dy, right + self.dx, top + self.dy
-
-
-def gap(box, other):
-    """Distance between two boxes, zero where they touch or overlap."""
-    dx = max(0, other.left - box.right, box.left - other.right)
-    dy = max(0, other.bottom - box.top, box.bottom - other.top)
-    return math.hypot(dx, dy)
 
 
 class Router:

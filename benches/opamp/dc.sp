@@ -3,6 +3,11 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Vinput inp 0 0.6
 Cload out 0 2p
+
+* The operating point starts with the output at the input. Without it, one mismatch sample at tt_cold
+* settled on a false solution 587 mV off, drawing 1.7 A from the supply with both Rc segments past
+* the voltage range of their model.
+.nodeset v(out)=0.6
 Xdut inp out out ibias vdd 0 opamp
 
 .control
