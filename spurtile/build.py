@@ -58,14 +58,10 @@ def load(source):
     return module
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("blocks", nargs="+",
-                        help="modules or files that hold ARRAYS, such as blocks.opamp.cells or tests/cases/arrays.py")
-    parser.add_argument("--out", default="build", type=Path)
-    options = parser.parse_args(argv)
+def descriptions(sources):
+    """(arrays, blocks) of every module or file in `sources`, by cell name; a name used twice is an error."""
     arrays, blocks = {}, {}
-    for source in options.blocks:
+    for source in sources:
         module = load(source)
         found, placed = dict(module.ARRAYS), dict(getattr(module, "BLOCKS", {}))
         clash = (set(arrays) | set(blocks)) & (set(found) | set(placed)) | (set(found) & set(placed))
@@ -73,6 +69,16 @@ def main(argv=None):
             raise ValueError(f"{source}: cell names {sorted(clash)} are already taken")
         arrays.update(found)
         blocks.update(placed)
+    return arrays, blocks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("blocks", nargs="+",
+                        help="modules or files that hold ARRAYS, such as blocks.opamp.cells or tests/cases/arrays.py")
+    parser.add_argument("--out", default="build", type=Path)
+    options = parser.parse_args(argv)
+    arrays, blocks = descriptions(options.blocks)
     build(arrays, options.out / "gds", options.out / "spice", options.out / "cdl", blocks, options.out / "lef")
     return 0
 

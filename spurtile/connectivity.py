@@ -4,9 +4,6 @@ import klayout.db as db
 
 from spurtile import tech
 
-CONDUCTORS = list(tech.METALS)
-
-
 def region(layout, cell, layer, transform=None):
     """The merged shapes of `layer` in `cell` and its subcells."""
     found = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
@@ -26,13 +23,13 @@ class Nets:
         layers = {}
         # Merged polygons with holes (a ring, a ring strapped to the outer ring) were seen to join nets
         # that do not touch in the extraction below, so every layer goes in as convex pieces.
-        for layer in [tech.ACTIV, tech.GATPOLY, tech.CONT] + CONDUCTORS + tech.CUTS:
+        for layer in [tech.ACTIV, tech.GATPOLY, tech.CONT] + tech.METALS + tech.CUTS:
             index = flat.layer(*layer)
             shapes = diffusion if layer == tech.ACTIV else region(layout, top, layer)
             cell.shapes(index).insert(shapes.decompose_convex_to_region())
             layers[layer] = index
         self.labels = []
-        for metal in CONDUCTORS:
+        for metal in tech.METALS:
             for shape in top.shapes(layout.layer(*tech.TEXT[metal])).each():
                 if shape.is_text():
                     self.labels.append((metal, shape.text))
@@ -44,7 +41,7 @@ class Nets:
         self.l2n.connect(regions[tech.ACTIV], regions[tech.CONT])
         self.l2n.connect(regions[tech.GATPOLY], regions[tech.CONT])
         self.l2n.connect(regions[tech.CONT], regions[tech.METAL1])
-        for lower, cut, upper in zip(CONDUCTORS, tech.CUTS, CONDUCTORS[1:]):
+        for lower, cut, upper in zip(tech.METALS, tech.CUTS, tech.METALS[1:]):
             self.l2n.connect(regions[lower], regions[cut])
             self.l2n.connect(regions[cut], regions[upper])
         for layer in regions.values():

@@ -88,6 +88,19 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
+def joined(text):
+    """(line number, line) of a SPICE text with every `+` continuation joined to the line it continues."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("+"):
+            lines.append((number, line))
+        elif lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            raise RuntimeError(f"line {number}: a continuation with no line before it")
+    return lines
+
+
 def parameters(words, where):
     """{name: value} of `key=value` words, names in lower case; a word without a value is an error."""
     found = {}
@@ -122,14 +135,8 @@ def read_devices(path):
     Devices are counted once per circuit, not once per placement, which suits flat cells only. The
     deck writes rppd and cap_cmim as R and C lines with a model and no value, which KLayout's own
     reader refuses, so we read those lines here and pass the rest to it."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found, rest = [], []
-    for line in lines:
+    for _, line in joined(Path(path).read_text()):
         if line[:1].lower() in PASSIVE_NODES:
             found.append(_passive(line))
         else:

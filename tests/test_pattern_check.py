@@ -215,3 +215,8 @@ def test_deck_on_one_pattern_of_each_kind(tmp_path):
     outcomes = patterns.run(arrays, tmp_path)
     assert [outcome.problems for outcome in outcomes] == [[], [], []]
     assert [outcome.rows for outcome in outcomes] == [["DABBAD"], ["RSRS"], ["CCC"]]
+
+
+def test_continuation_without_a_line_fails():
+    with pytest.raises(patterns.PatternCheckError, match="line 1: a continuation with no line before it"):
+        patterns.parse("+ w=1u\n.subckt cell A\n.ends\n")

@@ -310,7 +310,7 @@ def test_opamp_v3_rc_ring_is_tied(tmp_path):
 # unreadable layouts
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(ring_check.RingError, match="no layout"):
+    with pytest.raises(ring_check.RingError, match="no GDS file"):
         ring_check.check(nmos(), tmp_path / "none.gds")
 
 
@@ -324,5 +324,5 @@ def test_empty_or_garbled_gds_fails(content, tmp_path):
 
 def test_gds_without_the_cell_fails(tmp_path):
     gds = drawn_gds(nmos(name="other"), tmp_path)
-    with pytest.raises(ring_check.RingError, match="holds no cell ringed"):
+    with pytest.raises(ring_check.RingError, match="has no cell ringed"):
         ring_check.check(nmos(), gds)

@@ -54,22 +54,14 @@ class Device:
         return frozenset(self.nets[:2]), self.nets[2]
 
 
-def _lines(text):
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not joined:
-                raise PatternCheckError(f"line {number}: a continuation with no line before it")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        else:
-            joined.append((number, line))
-    return joined
-
-
 def parse(text):
     """{circuit: [Device]} of a SPICE or CDL netlist, with the positions that the deck's comments give."""
     circuits, circuit, position = {}, None, None
-    for number, line in _lines(text):
+    try:
+        lines = kitlvs.joined(text)
+    except RuntimeError as error:
+        raise PatternCheckError(str(error)) from error
+    for number, line in lines:
         stripped = line.strip()
         if not stripped:
             continue
@@ -228,9 +220,7 @@ def main(argv=None):
     parser.add_argument("sources", nargs="+", help="modules or files that hold ARRAYS of pattern descriptions")
     parser.add_argument("--out", type=Path, default=Path("build/patterns"))
     options = parser.parse_args(argv)
-    arrays = []
-    for source in options.sources:
-        arrays += [describe() for describe in build.load(source).ARRAYS.values()]
+    arrays = [describe() for describe in build.descriptions(options.sources)[0].values()]
     try:
         outcomes = run(arrays, options.out)
     except (PatternCheckError, kitlvs.DeckError) as error:

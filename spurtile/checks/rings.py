@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from spurtile import build, tech
+from spurtile import build, lef, tech
 from spurtile.connectivity import Nets, region
 from spurtile.block import Block
 from spurtile.passive import PassiveArray
@@ -99,18 +99,10 @@ def expected(item):
 
 
 def read(gds, name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise RingError(f"no layout {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise RingError(f"cannot read {gds}: {error}") from error
-    top = layout.cell(name)
-    if top is None:
-        raise RingError(f"{gds} holds no cell {name}")
-    return layout, top
+        return lef.read(gds, name)
+    except lef.LefError as error:
+        raise RingError(str(error)) from error
 
 
 def devices(layout, cell, transform=None):
@@ -183,12 +175,13 @@ def check(item, gds):
     contacts = db.Region(top.begin_shapes_rec(layout.layer(*tech.CONT)))
     everything = devices(layout, top)
     loops = [polygon for polygon in activ.each() if polygon.holes() > 0]
+    holes = [_hole(loop) for loop in loops]
 
     nets = Nets(layout, top)
 
     reports, taken, general = [], {}, []
     by_cell = {}
-    for ring in rings:
+    for position, ring in enumerate(rings):
         report = Report(item.name, ring)
         reports.append(report)
         if ring.cell is None:
@@ -197,7 +190,7 @@ def check(item, gds):
             if ring.cell not in by_cell:
                 by_cell[ring.cell] = placements(layout, top, ring.cell)
             placed = by_cell[ring.cell]
-            index = sum(1 for other in rings[:rings.index(ring)] if other.cell == ring.cell)
+            index = sum(1 for other in rings[:position] if other.cell == ring.cell)
             if index >= len(placed):
                 report.problems.append(f"{ring.cell} is not placed in the layout")
                 continue
@@ -208,8 +201,7 @@ def check(item, gds):
         others = None if ring.cell is None else everything - inside
 
         candidates = []
-        for number, loop in enumerate(loops):
-            hole = _hole(loop)
+        for number, (loop, hole) in enumerate(zip(loops, holes)):
             if not (inside - hole).is_empty():
                 continue
             if others is not None and not (others & hole).is_empty():
@@ -271,25 +263,15 @@ def _judge(report, loop, hole, ring, implant, well, metal1, contacts, nets, dbu)
         report.problems.append(f"the ring reaches the pins of {', '.join(others)} as well")
 
 
-def describe(sources):
-    """Every array and block description of the modules or files `sources`, by cell name."""
-    found = {}
-    for source in sources:
-        module = build.load(source)
-        for name, make in dict(module.ARRAYS).items():
-            found[name] = make
-        for name, (make, _) in dict(getattr(module, "BLOCKS", {})).items():
-            found[name] = make
-    return found
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check every guard ring of the built cells against their descriptions.")
     parser.add_argument("sources", nargs="+", help="modules or files of descriptions, as for spurtile.build")
     parser.add_argument("--build", type=Path, default=Path("build"))
     options = parser.parse_args(argv)
+    arrays, blocks = build.descriptions(options.sources)
+    cells = dict(arrays) | {name: make for name, (make, _) in blocks.items()}
     passed, count = True, 0
-    for name, make in describe(options.sources).items():
+    for name, make in cells.items():
         try:
             reports, general = check(make(), options.build / "gds" / f"{name}.gds")
         except RingError as error:
