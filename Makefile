@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BLOCKS := opamp
 CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
-SOURCES := blocks.opamp.cells tests/cases/arrays.py tests/cases/opamp_variants.py
+SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py
 
 .PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs picture \
 	mc datasheet check-datasheet check-rings check-patterns probe-sizings
@@ -11,12 +11,14 @@ all: layouts
 layouts:
 	$(PYTHON) -m spurtile.build $(SOURCES) --out build
 
-# sizing is rerun only on request; make builds from the committed blocks/opamp/sizing.toml
+# sizing is rerun only on request; make builds from the committed blocks/*/sizing.toml
 sizing:
-	$(PYTHON) -m spurtile.sizing.opamp --out build/sizing/sizing.toml --work build/sizing/runs
+	$(PYTHON) -m blocks.opamp.sizing --out build/sizing/opamp.toml --work build/sizing/opamp
+	$(PYTHON) -m blocks.sampler.sizing --out build/sizing/sampler.toml --work build/sizing/sampler
 
 characterise:
-	$(PYTHON) -m spurtile.sizing.characterise --out build/sizing/devices.toml --work build/sizing/characterise
+	$(PYTHON) -m spurtile.sizing.characterise --limits signoff/opamp.limits.toml --out build/sizing/devices.toml \
+		--work build/sizing/characterise
 
 check-sizing: layouts
 	$(PYTHON) -m spurtile.checks.offset_rule build/spice/opamp.spice

@@ -1,10 +1,10 @@
 Op-amp sizing
 =============
 
-The two-stage op-amp is sized by ``spurtile.sizing.opamp`` from the inversion-coefficient (ACM)
+The two-stage op-amp is sized by ``blocks.opamp.sizing`` from the inversion-coefficient (ACM)
 equations and from ngspice operating points of its own netlist. The result is committed as
 ``blocks/opamp/sizing.toml``. ``make`` only reads that file. ``make sizing`` reruns the sizing into
-``build/sizing/sizing.toml``, and ``tests/test_sizing.py`` checks that the rerun gives the same sizes.
+``build/sizing/opamp.toml``, and ``tests/test_sizing.py`` checks that the rerun gives the same sizes.
 
 Device characterisation
 -----------------------
@@ -89,7 +89,7 @@ The sizing rebuilds the follower's small-signal model from each device's gm, gds
 intrinsic charge matrix, its overlap capacitances and its junction capacitances, taken from the
 ngspice operating point at every corner. The loop is broken at INN, and OUT carries the gate load of
 INN. Rc and Cc take the corner's rppd and cap_cmim values from the table. The model's loop gain gives
-the DC gain, the unity-gain bandwidth and the phase margin (``spurtile/sizing/smallsignal.py``).
+the DC gain, the unity-gain bandwidth and the phase margin (``blocks/opamp/smallsignal.py``).
 
 The sizing walks the tail and sink counts upwards in whole reference units, in order of supply
 current. For each it searches Cc in pairs of 8 x 8 um plates and Rc in 1 x 4 um segments, and keeps

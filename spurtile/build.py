@@ -22,7 +22,8 @@ def draw(drawing, item):
 
 def build(arrays, gds_folder, spice_folder, cdl_folder, blocks=None, lef_folder=None):
     """Draw and netlist every array and block. A block comes with its floorplan, which draws its top
-    cell, and a block with pins gets a LEF abstract too."""
+    cell, and a block with pins gets a LEF abstract too. A block whose floorplan is None is not laid
+    out yet, so only its netlists are written."""
     # every cell is described and drawn before the first file is written, so a bad one leaves nothing
     made = []
     for name, describe in arrays.items():
@@ -31,14 +32,20 @@ def build(arrays, gds_folder, spice_folder, cdl_folder, blocks=None, lef_folder=
         made.append((name, array, drawing, draw(drawing, array).cell))
     for name, (describe, floorplan) in (blocks or {}).items():
         block = describe()
+        if floorplan is None:
+            made.append((name, block, None, None))
+            continue
         drawing = layout.new_layout()
         made.append((name, block, drawing, floorplan(drawing, block)))
     for folder in (gds_folder, spice_folder, cdl_folder):
         folder.mkdir(parents=True, exist_ok=True)
     for name, array, drawing, cell in made:
-        layout.write_gds(drawing, cell, str(gds_folder / f"{name}.gds"))
         netlist.write(array, spice_folder / f"{name}.spice")
         netlist.write(array, cdl_folder / f"{name}.cdl", "cdl")
+        if cell is None:
+            print(f"{name}: {spice_folder / name}.spice {cdl_folder / name}.cdl (no floorplan yet)")
+            continue
+        layout.write_gds(drawing, cell, str(gds_folder / f"{name}.gds"))
         print(f"{name}: {gds_folder / name}.gds {spice_folder / name}.spice {cdl_folder / name}.cdl")
         if getattr(array, "pins", None) and lef_folder is not None:
             pins = [(port, *array.pins[port]) for port in array.ports]

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-KEY = re.compile(r"[\w.*-]+(?::[\w.*\[\]-]+){1,2}")
+KEY = re.compile(r"[\w.*-]+(?::[\w.*\[\]/-]+){1,2}")
 
 
 class PendingError(ValueError):

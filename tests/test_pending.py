@@ -98,3 +98,10 @@ def test_missing_list_fails(tmp_path):
 def test_part_with_two_kinds_fails(tmp_path):
     with pytest.raises(pending.PendingError):
         pending.built({"row": "unbuilt:cell:x", "cell": "x", "path": "x"}, tmp_path)
+
+
+def test_schematic_item_row_parses(tmp_path):
+    # signoff names a row held to the schematic as ROW/schematic
+    path = tmp_path / "pending"
+    path.write_text("sampler:spec:droop/schematic no bench yet\n")
+    assert pending.read(path)[0].key == "sampler:spec:droop/schematic"

@@ -6,7 +6,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from spurtile.sizing import acm, characterise, opamp, smallsignal, spice
+from blocks.opamp import sizing as opamp, smallsignal
+from spurtile.sizing import acm, characterise, spice
 
 from conftest import ROOT
 
@@ -51,7 +52,7 @@ def test_acm_gm_against_ngspice(tmp_path):
     current, width, length = 5e-6, 20.0, 8.0
     level = acm.inversion(current, table["isq_na"] * 1e-9, width, length)
     predicted = acm.gm(current, level, table["n"], 27.0)
-    corner = spice.corner("tt")
+    corner = spice.corner("tt", opamp.LIMITS)
     deck = "\n".join(["* gm of one diode-connected device", corner.header(), f"Id 0 d {current:g}",
                       f"XM d d 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng=2",
                       ".control", "op", 'echo "gm = $&@n.xm.nsg13_lv_nmos[gm]"',
@@ -89,7 +90,7 @@ def test_committed_sizing_obeys_offset_rule():
 def test_committed_sizing_meets_its_targets():
     sizing = tomllib.loads((ROOT / "blocks" / "opamp" / "sizing.toml").read_text())
     predicted = sizing["predicted"]
-    assert set(predicted) == {corner.name for corner in spice.corners()}
+    assert set(predicted) == {corner.name for corner in spice.corners(opamp.LIMITS)}
     assert min(item["pm_deg"] for item in predicted.values()) >= opamp.PHASE_MARGIN
     assert min(item["ugb_mhz"] for item in predicted.values()) >= opamp.BANDWIDTH
     assert min(item["dc_gain_db"] for item in predicted.values()) >= opamp.GAIN
@@ -100,7 +101,7 @@ def test_committed_sizing_meets_its_targets():
 
 def test_characterisation_reproduces_committed_table(tmp_path):
     out = tmp_path / "devices.toml"
-    characterise.main(["--out", str(out), "--work", str(tmp_path / "runs")])
+    characterise.main(["--limits", str(opamp.LIMITS), "--out", str(out), "--work", str(tmp_path / "runs")])
     built = tomllib.loads(out.read_text())
     committed = tomllib.loads(characterise.TABLE.read_text())
     assert built.keys() == committed.keys()
@@ -132,7 +133,8 @@ def test_predicted_loop_against_bench(tmp_path):
     from spurtile import netlist
 
     predicted = tomllib.loads((ROOT / "blocks" / "opamp" / "sizing.toml").read_text())["predicted"]["tt"]
-    deck = spice.bench(ROOT / "benches" / "opamp" / "loop.sp", spice.corner("tt"), netlist.text(cells.opamp()))
+    deck = spice.bench(ROOT / "benches" / "opamp" / "loop.sp", spice.corner("tt", opamp.LIMITS),
+                       netlist.text(cells.opamp()))
     printed = spice.run(deck, tmp_path, expect=["dc_gain_db", "ugb_mhz", "pm_deg"])
     assert printed["dc_gain_db"] == pytest.approx(predicted["dc_gain_db"], abs=1.0)
     assert printed["ugb_mhz"] == pytest.approx(predicted["ugb_mhz"], rel=0.10)
@@ -155,12 +157,12 @@ def test_bench_without_title_fails(tmp_path):
     path = tmp_path / "untitled.sp"
     path.write_text("Vdd vdd 0 {vdd}\n.end\n")
     with pytest.raises(spice.SpiceError, match="title"):
-        spice.bench(path, spice.corner("tt"), "")
+        spice.bench(path, spice.corner("tt", opamp.LIMITS), "")
 
 
 def test_unknown_corner_fails():
     with pytest.raises(spice.SpiceError, match="no corner"):
-        spice.corner("nokit_corner")
+        spice.corner("nokit_corner", opamp.LIMITS)
 
 
 def test_predicted_follower_error_against_range_bench(tmp_path):
@@ -171,8 +173,8 @@ def test_predicted_follower_error_against_range_bench(tmp_path):
     predicted = tomllib.loads((ROOT / "blocks" / "opamp" / "sizing.toml").read_text())["predicted"]["tt"]
     errors = []
     for vin in (0.4, 0.6, 0.9):
-        deck = spice.bench(ROOT / "benches" / "opamp" / "range.sp", spice.corner("tt"), netlist.text(cells.opamp()),
-                           replace={".param vin = 0.6": f".param vin = {vin}"})
+        deck = spice.bench(ROOT / "benches" / "opamp" / "range.sp", spice.corner("tt", opamp.LIMITS),
+                           netlist.text(cells.opamp()), replace={".param vin = 0.6": f".param vin = {vin}"})
         errors.append(spice.run(deck, tmp_path / f"vin{vin}", expect=["error_mv"])["error_mv"])
     assert max(abs(error) for error in errors) == pytest.approx(predicted["error_mv"], rel=0.02, abs=0.01)
     assert all(error < 0 for error in errors)

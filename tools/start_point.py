@@ -8,8 +8,9 @@ import sys
 from pathlib import Path
 
 from blocks.opamp import cells
+from blocks.opamp import sizing as opamp
 from spurtile import netlist, tech
-from spurtile.sizing import opamp, spice
+from spurtile.sizing import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -43,7 +44,7 @@ def main(argv=None):
           f"Cc {changed['cc']['side']} um square ({capacitance * 1e12:.3f} pF) at tt")
     text = netlist.text(cells.opamp(changed))
     for name in CORNERS:
-        deck = spice.bench(ROOT / "benches" / "opamp" / "loop.sp", spice.corner(name), text)
+        deck = spice.bench(ROOT / "benches" / "opamp" / "loop.sp", spice.corner(name, opamp.LIMITS), text)
         figures = spice.run(deck, Path(args.work) / name, expect=["dc_gain_db", "ugb_mhz", "pm_deg"])
         print(f"{name}: dc_gain_db = {figures['dc_gain_db']:.2f}, ugb_mhz = {figures['ugb_mhz']:.2f}, "
               f"pm_deg = {figures['pm_deg']:.2f}")

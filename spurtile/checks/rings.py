@@ -269,7 +269,8 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=Path("build"))
     options = parser.parse_args(argv)
     arrays, blocks = build.descriptions(options.sources)
-    cells = dict(arrays) | {name: make for name, (make, _) in blocks.items()}
+    # a block with no floorplan yet has no top cell to check
+    cells = dict(arrays) | {name: make for name, (make, floorplan) in blocks.items() if floorplan is not None}
     passed, count = True, 0
     for name, make in cells.items():
         try:

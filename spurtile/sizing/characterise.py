@@ -1,7 +1,7 @@
 """Fits the ACM model to the kit's lv MOS devices, and measures rppd and cap_cmim, at every corner.
 
-Run `python3 -m spurtile.sizing.characterise --out FILE`. The committed table beside this module is
-its output."""
+Run `python3 -m spurtile.sizing.characterise --limits LIMITS --out FILE`, where LIMITS is the
+specification whose corners are wanted. The committed table beside this module is its output."""
 
 import argparse
 import sys
@@ -134,11 +134,12 @@ def write(tables, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--limits", type=Path, required=True, help="specification that names the corners")
     parser.add_argument("--out", default="build/sizing/devices.toml")
     parser.add_argument("--work", default="build/sizing/characterise")
     args = parser.parse_args(argv)
     tables = {}
-    for corner in spice.corners():
+    for corner in spice.corners(args.limits):
         tables[corner.name] = characterise(corner, Path(args.work) / corner.name)
         print(f"{corner.name}: done", file=sys.stderr)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,6 @@ from pathlib import Path
 
 from spurtile import tech
 
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "opamp.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?|nan|inf|-inf)(?:\s+\w+\s*=.*)?\s*$")
 ERROR = re.compile(r"^(error\b|.*\berror:|.*fatal|.*could not find|.*unknown subckt|.*no such vector"
                    r"|.*doAnalyses: |.*simulation\(s\) aborted|.*measure .* failed)", re.IGNORECASE)
@@ -39,7 +38,7 @@ class Corner:
         ])
 
 
-def corners(limits=LIMITS):
+def corners(limits):
     """The corners of a specification file, in its order."""
     with open(limits, "rb") as handle:
         table = tomllib.load(handle)
@@ -51,7 +50,7 @@ def corners(limits=LIMITS):
     return found
 
 
-def corner(name, limits=LIMITS):
+def corner(name, limits):
     for entry in corners(limits):
         if entry.name == name:
             return entry

@@ -7,11 +7,16 @@ tiles the GDS with its straps, buses and guard ring, and the netlister writes th
 never reads geometry, so the extraction of the GDS held against its SPICE is a real check of both.
 
 The first block is the two-stage Miller op-amp of the two-stage op-amp course notes. It is sized in
-Python from the inversion-coefficient equations and ngspice operating points (`spurtile/sizing/`, see
-doc/sizing.rst), and its description in `blocks/opamp/cells.py` reads the committed
-`blocks/opamp/sizing.toml`. The floorplan script `blocks/opamp/floorplan.py` places the six arrays
-and routes them, and every row of the specification is met after extraction at all seven corners
-(doc/opamp.rst). The bootstrapped sampler comes after the op-amp.
+Python from the inversion-coefficient equations and ngspice operating points (`blocks/opamp/sizing.py`
+on the shared `spurtile/sizing/`, see doc/sizing.rst), and its description in `blocks/opamp/cells.py`
+reads the committed `blocks/opamp/sizing.toml`. The floorplan script `blocks/opamp/floorplan.py`
+places the six arrays and routes them, and every row of the specification is met after extraction at
+all seven corners (doc/opamp.rst).
+
+The second block is the bootstrapped sampling switch with its hold capacitor. Its description
+(`blocks/sampler/cells.py`) and sizing (`blocks/sampler/sizing.py`) stand, and its on-resistance row
+is met on the schematic at all seven corners (blocks/sampler/README.rst). Its track-and-hold bench and
+its layout come next.
 
 ## Commands
 
@@ -28,7 +33,7 @@ and routes them, and every row of the specification is met after extraction at a
 | `make check-datasheet` | runs the same generator on this build's signoff run into build/doc/, without the 300-sample run; `make check` calls it after signoff |
 | `make pending` | prints signoff/pending, the list of what is not met or not built yet |
 | `make check-sizing` | reads build/spice/opamp.spice and checks the offset rule (W/L)6/(W/L)3 = 2(W/L)7/(W/L)5 within one M6 unit, and that M3, M4 and M6 share their length and inversion level |
-| `make sizing` | reruns the op-amp sizing into build/sizing/sizing.toml (about two minutes); `make` never does, and a test compares the rerun with the committed file |
+| `make sizing` | reruns the op-amp sizing into build/sizing/opamp.toml (about two minutes) and the sampler sizing into build/sizing/sampler.toml (about ten seconds on four cores); `make` never does, and a test compares each rerun with its committed file |
 | `make characterise` | refits the ACM table of the kit's lv devices, rppd and cap_cmim into build/sizing/devices.toml |
 | `python3 -m spurtile.lef GDS CELL --out LEF --ports NAME:DIRECTION:USE ...` | writes a LEF abstract of a cell; `make` writes build/lef/opamp.lef, and lef/opamp.lef is its committed copy, which signoff compares with the one built |
 | `python3 -m tools.start_point` | runs the loop testbench on the op-amp with the course notes' start point for Cc and Rc, for the sizing report |
