@@ -26,7 +26,7 @@ Review of the plan
      - high
      - The boost PMOS of the sampler had its well on VDD, but the boost capacitor's top plate reaches about 2.0 V in track with 0.9 V at the input. The p+ junction is forward-biased by 0.8 V and clamps the switch gate near 1.6 V, and on-resistance reaches 194 to 1,900 ohm against 250 ohm.
      - Every ring and well is tied to a net that its block declares. The boost PMOS devices are placed in their own well on the top plate. check-rings compares each ring with its declared net.
-     - spec:on_resistance at 0.9 V and ss_hot, which does not exist yet and comes with the sampler. A make check-rings case with a ring on a declared non-supply net, which does not exist yet either (the ring check is listed as unbuilt:check:rings). Until then the ring drawer's own test, tests/test_rings.py::test_pmos_ring_sits_in_well_on_declared_net, draws an n-well ring on a declared net (TOP) and checks its label and well.
+     - spec:on_resistance on the schematic at all seven corners (201.7 ohm at ss_hot with 0.9 V in), and the boost_well_on_vdd fault, which ties the boost well and its dummies to VDD and is caught on that row (1.9 to 7.4 kohm at 0.9 V). make check-rings checks sampler_boost's n+ ring, on the declared non-supply net TOP, and finds that it reaches the TOP pin and no other.
    * - 3
      - medium
      - Sized by the offset rule from a weakly inverted M3, M6 becomes 160/1 um with 1.05 pF of gate. The starting point of the course notes (Cc 0.3 pF, Rc 800 ohm) then gives -65 degrees. Raising Cc and Rc to 2.5 pF and 2.5 kohm reaches 61 degrees at only 8.8 to 12.4 MHz, so a loop that stops on phase margin alone spends the bandwidth. The worst corners also differ (ff_cold for phase, ss_hot for bandwidth).
@@ -41,12 +41,12 @@ Review of the plan
      - medium
      - A patch that swaps two letters of the layout writer's pattern (ABBA to BABA) keeps every unit strapped by its letter. netgen merges the parallel units, so LVS passes and the lost centroid goes unseen.
      - swap_fingers moves two fingers while their straps stay where the pattern puts them, so LVS must fail. A new own check reads the finger order back from the extracted device positions. The move_fingers fault keeps connectivity and is aimed at that check.
-     - The fault swap_fingers, planted on opamp_pair and caught by lvs. The fault move_fingers (make check-patterns, readback) does not exist yet and comes with the readback check.
+     - The fault swap_fingers, planted on opamp_pair and caught by lvs, and the fault move_fingers, caught by make check-patterns (readback), both [[fault]] entries of signoff/opamp.toml.
    * - 6
      - medium
      - For DABBAD the netlister writes 6 instances. The kit's KLayout deck gives 3 devices after its default simplify (the two dummies merge) and 10 with no_simplify (one per gate finger). A plain device count therefore fails on a clean design.
      - Device counts and sizes are compared per gate finger, and again after parallel devices are merged the same way on both sides.
-     - make check-patterns on the DABBAD case, which does not exist yet (unbuilt:check:patterns). The netlist_drift fault does not exist yet either and comes with faults. Note that the kit's KLayout extraction also purges every device whose four terminals share one net, such as an edge dummy of the bias mirror, so the comparison must drop those on the schematic side as well (spurtile.kitlvs.purged). A dummy between two units, with both diffusions on their source and its gate on the rail, is kept on both sides.
+     - make check-patterns on the DABBAD case of tests/cases/patterns/patterns.py (10 fingers, 3 devices after merging, checked by hand in tests/test_pattern_check.py) and the netlist_drift fault, caught by make check-patterns. Note that the kit's KLayout extraction also purges every device whose four terminals share one net, such as an edge dummy of the bias mirror, so the comparison must drop those on the schematic side as well (spurtile.kitlvs.purged). A dummy between two units, with both diffusions on their source and its gate on the rail, is kept on both sides.
    * - 7
      - medium
      - The customer request asks for a match in the kit's KLayout LVS deck, but signoff runs LVS with Magic and Netgen, and the plan used KLayout only on patterns. The op-amp top cell would never have been checked with the KLayout deck.
@@ -66,7 +66,7 @@ Review of the plan
      - low
      - A switch sized for 250 ohm injects 8 to 10 fC, so a 1 mV pedestal would need 8 to 10 pF of plain hold capacitance. The 1,500 um2 area row has room for at most 2.25 pF of MIM.
      - Both rows are stretch rows of the sampler specification. The pedestal is to be reached by charge cancellation (a half-size dummy switch) or by bottom-plate sampling, and the area row may stay unmet.
-     - th.pedestal_mv and sampler.area_um2, printed by signoff. Neither exists yet, and both come with the sampler.
+     - th.pedestal_mv, printed by signoff on the schematic (PEDESTAL_RANGE). The sampler has a half-size dummy switch, and its hold capacitor is set by the gain error row, not the pedestal (four 17.75 um plates, 1.72 to 2.10 pF). sampler.area_um2 needs the sampler's layout.
    * - 11
      - medium
      - If the build reran sizing, the faulted copy for halve_m6 would either lose its patch or stop at the sizing comparison. Neither counts as a catch.
@@ -138,9 +138,51 @@ A later review of the plan found two more cases, both in the sampler.
      - The plan sets no order for the nine held levels of th, and a rising staircase of 62.5 mV steps keeps the switch's gate-to-VHOLD voltage near 1.16 V, so device_stress passes. When VIN moves from 0.4 V to 0.9 V during hold, the gate heads for 2.0 V at the next CLK rise while VHOLD is still near 0.4 V. A gate edge of 0.2 to 0.3 ns beats the 0.5 ns (250 ohm, 2 pF) that VHOLD needs to rise the 0.28 V that would keep the difference under 1.32 V, so up to 1.6 V appears at every such sample.
      - medium
      - The nine levels of th are ordered so that 0.4 V to 0.9 V and 0.9 V to 0.4 V come in consecutive samples, with VIN changing during hold. stress_v is taken over those track edges with a time step that resolves the gate rise.
-     - Not built yet. The sampler and its th testbench do not exist. The rule is written into the sampler's description, and the case stands on the pending list under the unbuilt sampler cell (unbuilt:cell:sampler).
+     - benches/sampler/th.sp holds 0.4 V, 0.9 V and 0.4 V in its first three samples, with VIN changing during hold, and tests/test_th_bench.py::test_deck_holds_all_four_jumps fails unless both jumps in hold and both steps in track are there. stress_v is taken at 10 ps over those samples, and spec:device_stress holds on the schematic at all seven corners (doc/sampler.rst).
    * - 2
      - In the boost PMOS array every dummy had its gate and outer diffusion on VDD and its inner diffusion on the neighbouring source, which is the boost capacitor's top plate. In track with VIN = 0.9 V the plate should sit near 2.0 V, so the dummy sees 0.8 V of source-gate voltage and pulls the plate down to about 1.6 V, leaving the switch about 0.7 V of gate drive instead of 1.1 V. Layout and netlist agree, so LVS does not see it.
      - medium
      - Every array declares the net of its dummies (gate and outer diffusion), and the default is the source rail of its polarity (VSS for NMOS, VDD for PMOS). The netlister and the layout writer both read that one declaration. The boost PMOS array will declare the top plate, which is also its well net.
-     - Fixed in the array compiler. tests/test_arrays.py::test_declared_dummy_net builds a PMOS array whose dummies and well sit on a non-supply net and checks both the SPICE and the extracted layout. Nothing of this case was simulated. It was shown for the plan by reasoning (the dummy's 0.8 V of source-gate voltage in track), not by a run.
+     - Fixed in the array compiler. tests/test_arrays.py::test_declared_dummy_net builds a PMOS array whose dummies and well sit on a non-supply net and checks both the SPICE and the extracted layout. sampler_boost declares TOP as its dummy net and well, and tests/test_sampler.py::test_boost_well_and_dummies_sit_on_the_top_plate checks that every dummy of it sits on TOP. The boost_well_on_vdd fault puts the well and the dummies back on VDD, and the ron bench then gives 1.9 to 7.4 kohm at 0.9 V.
+
+Review of the sampler plan
+--------------------------
+
+A review of the sampler's specification and plan, after a feasibility deck had met the stress row
+on the schematic, found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 32 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - high
+     - The input can move while the switch conducts, but th only moved it during hold. A weak bottom-plate path leaves the gate behind a falling input, and a 0.9 V to 0.4 V step in track gave 1.344 V gate-drain on the switch at ss_hot.
+     - th steps the input down and up again within a track phase. Once the boost has ramped, MPASSN and MPASSP tie the bottom plate to VIN, their gates swinging between the rails. RPASS and CBOT set how fast the gate follows, because a gate that follows at once ran 1.32 V ahead of the hold node on the rising step at ss_hot.
+     - tests/test_th_bench.py::test_deck_holds_all_four_jumps, and spec:device_stress on the schematic at all seven corners (doc/sampler.rst gives the largest pair and its devices at each corner). After extraction it comes with the sampler's layout.
+   * - 14
+     - high
+     - Stress needs a fine step (the peak moved 25 mV between 50 ps and 10 ps), and th with the op-amp at 10 ps for the whole run would take about 15 core-minutes a corner, which breaks the CI budget.
+     - th runs its ten samples at a coarse step and only the first 2.15 us, which hold the four jumps, at 10 ps. A rerun of that part at 2 ps was made once outside CI at tt and ss_hot.
+     - tests/test_th_bench.py::test_stress_run_covers_the_jumps_at_ten_picoseconds, and the CI time that each issue reports. The 2 ps rerun is given in doc/sampler.rst.
+   * - 15
+     - medium
+     - The buffered output is still settling from the pedestal early in hold, so a droop window that opens at the edge measures the pedestal, and one that opens late can hide a leak.
+     - Pedestal and droop share one settled point, 100 ns after the hold edge at every corner, and droop is scaled to the full 500 ns. The hold_leak fault adds about 10 Mohm of rppd from VHOLD to VSS.
+     - The hold_leak fault, caught on spec:droop, and tests/test_th_bench.py::test_figures_read_again_from_the_waveform, which reads pedestal and droop from the output waveform a second way.
+   * - 16
+     - medium
+     - The schematic holds no capacitance for the boost well's junction or for the wiring of the boosted node. 25 fF more on the gate took 214 ohm at ss_hot past 250 ohm in the feasibility deck.
+     - The sizing aims at 220 ohm at ss_hot and states its allowance, the well junction computed from the drawn well and the kit's diode parameters, and what is left for wiring.
+     - blocks/sampler/sizing.toml (boost_node) and tests/test_sampler.py. spec:on_resistance holds on the schematic at all seven corners. The comparison with extraction comes with the sampler's layout.
+   * - 17
+     - medium
+     - The op-amp's own rows would allow a follower error of 4 mV across the span and a 3 mV bow, more than the sampler's gain error (2.5 mV over the span) and linearity (2 mV) rows.
+     - The sampler's rows are measured with the op-amp in the loop, so the op-amp's error is inside every figure of th.
+     - spec:linearity and spec:gain_error on the schematic of the sampler with the extracted op-amp at all seven corners (doc/sampler.rst). The compact op-amp must meet them as well when it buffers the sampler.
+

@@ -22,8 +22,8 @@ CIRCUIT = {
     "MOFF": ("BOTTOM", "CLKB", "CASC", "VSS"),
     "MKICK": ("PGATE", "CLK", "BOTTOM", "VSS"),
     "MFOLLOW": ("PGATE", "GATE", "BOTTOM", "VSS"),
-    "MPASSN": ("VIN", "EN", "BOTTOM", "VSS"),
-    "MPASSP": ("VIN", "ENB", "BOTTOM", "VDD"),
+    "MPASSN": ("VIN", "EN", "PASS", "VSS"),
+    "MPASSP": ("VIN", "ENB", "PASS", "VDD"),
     "MWIDE": ("VSS", "CLKBD", "BOTTOM", "VSS"),
     "MIN": ("VIN", "GATE", "BOTTOM", "VSS"),
     "MNARROW": ("VSS", "CLKB", "BOTTOM", "VSS"),
@@ -45,7 +45,9 @@ CIRCUIT = {
     "MENBN": ("ENB", "EN", "VSS", "VSS"),
     "MENBP": ("ENB", "EN", "VDD", "VDD"),
 }
-CAPACITORS = {"CB": ("TOP", "BOTTOM"), "CH": ("VHOLD", "VSS"), "CD1": ("SLOW1", "VSS"), "CD2": ("SLOW2", "VSS")}
+CAPACITORS = {"CB": ("TOP", "BOTTOM"), "CH": ("VHOLD", "VSS"), "CD1": ("SLOW1", "VSS"), "CD2": ("SLOW2", "VSS"),
+              "CBOT": ("BOTTOM", "VSS")}
+RESISTORS = {"RPASS": ("PASS", "BOTTOM")}
 
 
 def placed():
@@ -67,12 +69,15 @@ def test_netlist_holds_every_device_with_its_nets():
     for name, nets in CIRCUIT.items():
         assert devices[name] == {nets}, name
 
-    plates = {}
+    plates, resistors = {}, {}
     for instance in cells.sampler().instances:
-        if getattr(instance.cell, "kind", "") == "cap_cmim":
-            for device in instance.cell.devices.values():
+        for device in getattr(instance.cell, "devices", {}).values():
+            if getattr(instance.cell, "kind", "") == "cap_cmim":
                 plates[device.name] = (instance.nets[device.top], instance.nets[device.bottom])
+            elif getattr(instance.cell, "kind", "") == "rppd":
+                resistors[device.name] = (instance.nets[device.plus], instance.nets[device.minus])
     assert plates == CAPACITORS
+    assert resistors == RESISTORS
 
 
 def test_cancelling_dummy_is_half_the_switch():
@@ -103,7 +108,7 @@ def test_netlist_is_kit_devices_only():
             continue
         assert line.startswith("X"), line
         assert line.split()[-1] in cells.arrays() or any(model in line for model in ("sg13_lv_nmos", "sg13_lv_pmos",
-                                                                                      "cap_cmim")), line
+                                                                                      "cap_cmim", "rppd")), line
         assert " m=" not in line
 
 

@@ -8,8 +8,8 @@ Itest vhold 0 10u
 Xdut vin vhold clk vdd 0 sampler
 
 * Gear integration: under the trapezoidal rule, the run with the boost well on VDD stopped at
-* ss_cold on a too small time step at the first clock edge
-.option method=gear
+* ss_cold on a too small time step at the first clock edge; the tolerance is the th bench's
+.option method=gear reltol=5e-4
 
 .control
 tran 0.2n 11000n 0 0.2n

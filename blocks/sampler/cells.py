@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from spurtile.block import Block, Instance
-from spurtile.passive import Capacitor, PassiveArray
+from spurtile.passive import Capacitor, PassiveArray, Resistor
 from spurtile.pattern import DUMMY, Device, MosArray
 
 SIZING = Path(__file__).with_name("sizing.toml")
@@ -67,17 +67,29 @@ def stack(sizing=None):
 
 
 def pull(sizing=None):
-    """The top-switch kick and the bottom-plate devices at minimum length, all on BOTTOM."""
+    """The top-switch kick and the bottom-plate devices at minimum length. MPASSN reaches BOTTOM
+    through RPASS, so it sits apart from the devices on BOTTOM."""
     sizing = sizing or read_sizing()
     size = sizing["pull"]
-    row = (DUMMY + "K" * size["kick_units"] + "P" * size["follow_units"] + "T" * size["pass_units"]
-           + "W" * size["wide_units"] + DUMMY)
+    row = (DUMMY + "K" * size["kick_units"] + "P" * size["follow_units"] + "W" * size["wide_units"] + DUMMY
+           + "T" * size["pass_units"] + DUMMY)
     return MosArray(
         name="sampler_pull", polarity="nmos", width=size["finger"], length=size["length"], pattern=[row],
         devices={"K": Device("MKICK", drain="PGATE", gate="CLK", source="BOTTOM"),
                  "P": Device("MFOLLOW", drain="PGATE", gate="GATE", source="BOTTOM"),
-                 "T": Device("MPASSN", drain="VIN", gate="EN", source="BOTTOM"),
+                 "T": Device("MPASSN", drain="VIN", gate="EN", source="PASS"),
                  "W": Device("MWIDE", drain="VSS", gate="CLKBD", source="BOTTOM")})
+
+
+def rpass(sizing=None):
+    """The resistor between the strong bottom-plate path and BOTTOM. With it the bottom plate, and
+    so the gate, follows a fast input step about as slowly as the hold node does through the switch.
+    Without it the gate ran ahead of VHOLD on a 0.4 V to 0.9 V step in track by 1.32 V at ss_hot."""
+    sizing = sizing or read_sizing()
+    size = sizing["rpass"]
+    return PassiveArray(name="sampler_rpass", kind="rppd", width=size["width"], length=size["length"],
+                        pattern=[DUMMY + "R" * size["segments"] + DUMMY],
+                        devices={"R": Resistor("RPASS", plus="PASS", minus="BOTTOM")})
 
 
 def weak(sizing=None):
@@ -123,7 +135,7 @@ def logic_p(sizing=None):
                  "F": Device("MNOR1P", drain="NORM", gate="CLKB", source="VDD"),
                  "L": Device("MLIFT", drain="CASC", gate="CLKB", source="VDD"),
                  "G": Device("MNOR2P", drain="EN", gate="CLKBDD", source="NORM"),
-                 "T": Device("MPASSP", drain="VIN", gate="ENB", source="BOTTOM")})
+                 "T": Device("MPASSP", drain="VIN", gate="ENB", source="PASS")})
 
 
 def delay(polarity, sizing=None):
@@ -153,17 +165,19 @@ def capacitors(sizing=None):
     delay_caps = PassiveArray(
         name="sampler_cdelay", kind="cap_cmim", width=side, length=side, pattern=["AB"],
         devices={"A": Capacitor("CD1", top="SLOW1", bottom="VSS"), "B": Capacitor("CD2", top="SLOW2", bottom="VSS")})
-    return boost_cap, hold_cap, delay_caps
+    bottom_cap = plates("sampler_cbottom", Capacitor("CBOT", top="BOTTOM", bottom="VSS"), sizing["cbottom"]["side"])
+    return boost_cap, hold_cap, delay_caps, bottom_cap
 
 
 def sampler(sizing=None):
     sizing = sizing or read_sizing()
-    boost_cap, hold_cap, delay_caps = capacitors(sizing)
+    boost_cap, hold_cap, delay_caps, bottom_cap = capacitors(sizing)
     arrays = [("SWITCH", switch(sizing)), ("BOOST", boost(sizing)), ("STACK", stack(sizing)),
-              ("PULL", pull(sizing)),
+              ("PULL", pull(sizing)), ("RPASS", rpass(sizing)),
               ("WEAK", weak(sizing)), ("LOGICN", logic_n(sizing)), ("LOGICP", logic_p(sizing)),
               ("DELAYN", delay("nmos", sizing)), ("DELAYP", delay("pmos", sizing)),
-              ("CBOOST", boost_cap), ("CHOLD", hold_cap), ("CDELAY", delay_caps)]
+              ("CBOOST", boost_cap), ("CHOLD", hold_cap), ("CDELAY", delay_caps),
+              ("CBOTTOM", bottom_cap)]
     # every array port is a block net of the same name
     return Block("sampler", PORTS, [Instance(name, array, {net: net for net in array.ports})
                                     for name, array in arrays], PINS, ring="VSS")
@@ -175,6 +189,7 @@ def arrays(sizing=None):
 
 # drawn arrays; the top cell has no floorplan yet, so only its netlist is written
 ARRAYS = {name: (lambda name=name: arrays()[name]) for name in
-          ["sampler_switch", "sampler_boost", "sampler_stack", "sampler_pull", "sampler_weak", "sampler_logic_n", "sampler_logic_p",
-           "sampler_delay_n", "sampler_delay_p", "sampler_cboost", "sampler_chold", "sampler_cdelay"]}
+          ["sampler_switch", "sampler_boost", "sampler_stack", "sampler_pull", "sampler_rpass", "sampler_weak",
+           "sampler_logic_n", "sampler_logic_p", "sampler_delay_n", "sampler_delay_p", "sampler_cboost", "sampler_chold",
+           "sampler_cdelay", "sampler_cbottom"]}
 BLOCKS = {"sampler": (sampler, None)}

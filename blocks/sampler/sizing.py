@@ -31,11 +31,13 @@ FIXED = {
     "boost": {"finger": 0.5, "length": 0.13, "charge_units": 1, "top_units": 2, "pull_units": 1},
     "stack": {"finger": 0.3, "length": 0.13, "cascode_units": 2, "off_units": 2},
     "pull": {"finger": 0.3, "length": 0.13, "kick_units": 1, "follow_units": 1, "pass_units": 3, "wide_units": 3},
+    "rpass": {"width": 0.5, "length": 8.0, "segments": 1},
     "weak": {"finger": 0.3, "length": 2.0, "input_units": 1, "narrow_units": 1},
     "logic_n": {"finger": 0.3, "length": 0.13},
     "logic_p": {"finger": 0.6, "length": 0.13, "pass_units": 3},
     "delay": {"finger": 0.3, "length": 1.0},
     "cdelay": {"side": 10.0},
+    "cbottom": {"side": 5.0},
 }
 SWITCH_LENGTH = 0.13
 SWITCH_UNITS = 2
@@ -424,8 +426,8 @@ def size(work, log=print, workers=4):
     return sizing
 
 
-ORDER = ("switch", "boost", "stack", "pull", "weak", "logic_n", "logic_p", "delay", "cboost", "chold", "cdelay",
-         "boost_node", "hold")
+ORDER = ("switch", "boost", "stack", "pull", "rpass", "weak", "logic_n", "logic_p", "delay", "cboost", "chold",
+         "cdelay", "cbottom", "boost_node", "hold")
 
 
 def write(sizing, path):

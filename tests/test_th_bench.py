@@ -1,0 +1,215 @@
+"""The track-and-hold bench: its stimulus, its stress probes and its figures read a second way."""
+
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from blocks.opamp import cells as opamp
+from blocks.sampler import cells, sizing
+from spurtile import netlist
+from spurtile.sizing import spice
+
+from conftest import ROOT
+
+DECK = ROOT / "benches" / "sampler" / "th.sp"
+PAIRS = ROOT / "benches" / "sampler" / "stress_pairs.py"
+NETLIST = ROOT / "build" / "spice" / "sampler.spice"
+UNITS = {"n": 1e-9, "u": 1e-6, "p": 1e-12, "": 1.0}
+
+
+def number(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)([npu]?)", text)
+    if not found:
+        raise ValueError(f"not a number: {text}")
+    return float(found.group(1)) * UNITS[found.group(2)]
+
+
+def source(deck, name):
+    """The joined text of one source line, continuations included."""
+    lines, found = deck.splitlines(), []
+    for index, line in enumerate(lines):
+        if line.split() and line.split()[0].lower() == name.lower():
+            found.append(line)
+            for extra in lines[index + 1:]:
+                if not extra.startswith("+"):
+                    break
+                found.append(extra[1:])
+            break
+    if not found:
+        raise ValueError(f"the deck has no source {name}")
+    return " ".join(found)
+
+
+def stimulus(deck):
+    """The input's corners and the clock's track phases, in seconds."""
+    text = source(deck, "Vin")
+    inside = re.search(r"pwl\((.*)\)", text).group(1).split()
+    points = [(number(inside[index]), number(inside[index + 1])) for index in range(0, len(inside), 2)]
+    clock = re.search(r"pulse\((.*)\)", source(deck, "Vclk")).group(1).split()
+    delay, rise, fall, width, period = (number(value) for value in (clock[2], clock[3], clock[4], clock[5], clock[6]))
+    return points, (delay, rise, fall, width, period)
+
+
+def jumps(points, clock):
+    """Every input change as (kind, start, from, to, edge), where kind tells the phase it falls in."""
+    delay, rise, fall, width, period = clock
+    found = []
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if before == after:
+            continue
+        phase = (start - delay) % period
+        kind = "track" if rise <= phase and phase + (end - start) <= rise + width else "hold"
+        found.append((kind, start, before, after, end - start))
+    return found
+
+
+def four_jumps(deck):
+    points, clock = stimulus(deck)
+    delay, rise, fall, width, period = clock
+    changes = jumps(points, clock)
+    seen = set()
+    for kind, start, before, after, edge in changes:
+        pair = (round(before, 3), round(after, 3))
+        if pair not in ((0.4, 0.9), (0.9, 0.4)) or abs(edge - 1e-9) > 1e-12:
+            continue
+        if kind == "track" and (start - delay) % period >= 100e-9 - 1e-12:
+            seen.add(("track", pair))
+        if kind == "hold":
+            # the level held in the sample before must be the old input, so the next track edge
+            # sees the whole jump between VIN and VHOLD
+            track_end = start - ((start - delay) % period) + rise + width
+            if track_end > start:
+                track_end -= period
+            held_before = np.interp(track_end, *zip(*points))
+            if round(float(held_before), 3) == pair[0]:
+                seen.add(("hold", pair))
+    return seen
+
+
+def test_deck_holds_all_four_jumps():
+    seen = four_jumps(DECK.read_text())
+    assert seen == {("hold", (0.4, 0.9)), ("hold", (0.9, 0.4)), ("track", (0.4, 0.9)), ("track", (0.9, 0.4))}
+
+
+def test_a_missing_jump_is_seen():
+    deck = DECK.read_text()
+    # the step back up within track removed: the 0.4 V to 0.9 V step in track is gone
+    changed = deck.replace("1300n 0.4 1301n 0.9", "1300n 0.4 1301n 0.4")
+    assert changed != deck
+    assert ("track", (0.4, 0.9)) not in four_jumps(changed)
+    # the input left at 0.9 V in the second hold phase: no 0.9 V to 0.4 V jump in hold
+    kept = deck.replace("1800n 0.9 1801n 0.4", "1800n 0.9 1801n 0.9")
+    assert kept != deck
+    assert ("hold", (0.9, 0.4)) not in four_jumps(kept)
+
+
+def test_stress_run_covers_the_jumps_at_ten_picoseconds():
+    deck = DECK.read_text()
+    points, clock = stimulus(deck)
+    runs = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.MULTILINE)
+    assert len(runs) == 2
+    step, stop, most = (number(value) for value in runs[1])
+    assert most <= 10e-12 and step <= 10e-12
+    last = max(start for kind, start, before, after, edge in jumps(points, clock)
+               if {round(before, 3), round(after, 3)} == {0.4, 0.9})
+    # the last jump shows at the following track edge
+    delay, rise, fall, width, period = clock
+    edge = last - ((last - delay) % period) + period
+    assert stop >= edge + 20e-9
+
+
+def test_nine_levels_evenly_spread():
+    deck = DECK.read_text()
+    levels = [float(value) for value in re.search(r"compose levels values (.*)", deck).group(1).split()]
+    assert sorted(levels) == pytest.approx([0.4 + 0.0625 * step for step in range(9)])
+    assert levels[:2] == [0.4, 0.9]
+
+
+def test_stress_probes_are_current():
+    done = subprocess.run([sys.executable, str(PAIRS), str(NETLIST), str(DECK), "--check"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+def test_a_device_that_the_bench_does_not_probe_fails(tmp_path):
+    text = NETLIST.read_text().replace(".ends sampler_stack",
+                                       "XEXTRA_1 GATE CASC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2\n.ends sampler_stack")
+    extra = tmp_path / "sampler.spice"
+    extra.write_text(text)
+    done = subprocess.run([sys.executable, str(PAIRS), str(extra), str(DECK), "--check"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "does not probe" in done.stderr
+
+
+@pytest.mark.parametrize("text", ["", "XA a b c sampler_x\n", ".subckt sampler A\nXA A nothing\n.ends sampler\n"])
+def test_garbled_netlist_fails(tmp_path, text):
+    path = tmp_path / "sampler.spice"
+    path.write_text(text)
+    done = subprocess.run([sys.executable, str(PAIRS), str(path), str(DECK), "--check"], capture_output=True, text=True)
+    assert done.returncode == 1 and done.stderr.startswith("stress_pairs:")
+
+
+def test_missing_netlist_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(PAIRS), str(tmp_path / "none.spice"), str(DECK), "--check"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+
+
+def test_deck_without_generated_part_fails(tmp_path):
+    deck = tmp_path / "th.sp"
+    deck.write_text("* title\n.end\n")
+    done = subprocess.run([sys.executable, str(PAIRS), str(NETLIST), str(deck)], capture_output=True, text=True)
+    assert done.returncode == 1 and "generated part" in done.stderr
+
+
+# the figures of one tt run, read again from the waveform
+
+def held_figures(times, out, deck):
+    """inl_mv, gain_error_pct, droop_mv and pedestal_mv from the coarse run's output waveform."""
+    samples = [int(value) for value in re.search(r"compose samples values (.*)", deck).group(1).split()]
+    levels = [float(value) for value in re.search(r"compose levels values (.*)", deck).group(1).split()]
+    at = lambda time: float(np.interp(time, times, out))
+    held, steps, changes = [], [], []
+    for sample in samples:
+        edge = sample * 1e-6 + 600e-9
+        held.append(at(edge + 100e-9))
+        steps.append(held[-1] - at(edge - 1e-9))
+        changes.append((at(edge + 499e-9) - held[-1]) * 500 / 399)
+    slope = (held[1] - held[0]) / (levels[1] - levels[0])
+    inl = max(abs(value - held[0] - slope * (level - levels[0])) for value, level in zip(held, levels))
+    return {"inl_mv": inl * 1e3, "gain_error_pct": (slope - 1) * 100, "droop_mv": max(map(abs, changes)) * 1e3,
+            "pedestal_mv": max(map(abs, steps)) * 1e3, "pedestals": dict(zip(levels, steps))}
+
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("th")
+    deck = DECK.read_text()
+    text = netlist.text(cells.sampler()) + netlist.text(opamp.opamp())
+    # the waveform is written after the coarse run, and the fine run is cut short to save time
+    replace = {"* the counted sample of each level and its input": "wrdata out.dat v(out)",
+               "tran 10p 2150n 0 10p": "tran 10p 20n 0 10p"}
+    printed = spice.run(spice.bench(DECK, spice.corner("tt", sizing.LIMITS), text, replace), folder,
+                        ["inl_mv", "gain_error_pct", "droop_mv", "pedestal_mv"])
+    data = np.loadtxt(folder / "out.dat")
+    return printed, held_figures(data[:, 0], data[:, 1], deck)
+
+
+def test_figures_read_again_from_the_waveform(tt_run):
+    printed, read = tt_run
+    assert printed["inl_mv"] == pytest.approx(read["inl_mv"], abs=0.02)
+    assert printed["gain_error_pct"] == pytest.approx(read["gain_error_pct"], abs=0.005)
+    assert printed["droop_mv"] == pytest.approx(read["droop_mv"], abs=0.02)
+    assert printed["pedestal_mv"] == pytest.approx(read["pedestal_mv"], abs=0.02)
+
+
+def test_pedestal_against_the_sizing(tt_run):
+    # the sizing's charge estimate on the hold capacitance, at 0.9 V where the pedestal is largest
+    _, read = tt_run
+    predicted = cells.read_sizing()["predicted"]["tt"]["pedestal_900mv_mv"]
+    measured = read["pedestals"][0.9] * 1e3
+    assert predicted < 0 and measured < 0
+    assert 0.6 < measured / predicted < 1.6

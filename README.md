@@ -13,10 +13,10 @@ reads the committed `blocks/opamp/sizing.toml`. The floorplan script `blocks/opa
 places the six arrays and routes them, and every row of the specification is met after extraction at
 all seven corners (doc/opamp.rst).
 
-The second block is the bootstrapped sampling switch with its hold capacitor. Its description
-(`blocks/sampler/cells.py`) and sizing (`blocks/sampler/sizing.py`) stand, and its on-resistance row
-is met on the schematic at all seven corners (blocks/sampler/README.rst). Its track-and-hold bench and
-its layout come next.
+The second block is the bootstrapped sampling switch with its hold capacitor, run with the op-amp as a
+track-and-hold. Its description (`blocks/sampler/cells.py`) and sizing (`blocks/sampler/sizing.py`)
+stand, and its on-resistance and track-and-hold benches meet every binding row on the schematic at
+all seven corners (doc/sampler.rst, blocks/sampler/README.rst). Its layout comes next.
 
 ## Commands
 
@@ -34,6 +34,8 @@ its layout come next.
 | `make pending` | prints signoff/pending, the list of what is not met or not built yet |
 | `make check-sizing` | reads build/spice/opamp.spice and checks the offset rule (W/L)6/(W/L)3 = 2(W/L)7/(W/L)5 within one M6 unit, and that M3, M4 and M6 share their length and inversion level |
 | `make sizing` | reruns the op-amp sizing into build/sizing/opamp.toml (about two minutes) and the sampler sizing into build/sizing/sampler.toml (about ten seconds on four cores); `make` never does, and a test compares each rerun with its committed file |
+| `python3 benches/sampler/stress_pairs.py build/spice/sampler.spice benches/sampler/th.sp` | rewrites the stress probes of the track-and-hold bench from the sampler's netlist; `--check` only tells whether they are current, and a test runs that |
+| `python3 doc/sampler_figures.py --commit REV` | writes the figure tables of doc/sampler.rst from build/signoff/sampler, the run of `signoff run signoff/sampler.toml` at that commit |
 | `make characterise` | refits the ACM table of the kit's lv devices, rppd and cap_cmim into build/sizing/devices.toml |
 | `python3 -m spurtile.lef GDS CELL --out LEF --ports NAME:DIRECTION:USE ...` | writes a LEF abstract of a cell; `make` writes build/lef/opamp.lef, and lef/opamp.lef is its committed copy, which signoff compares with the one built |
 | `python3 -m tools.start_point` | runs the loop testbench on the op-amp with the course notes' start point for Cc and Rc, for the sizing report |
