@@ -55,7 +55,7 @@ Each held level is the buffered output 100 ns after the hold edge, when the foll
 (its step bench gives at most 49 ns). The pedestal is that level minus the output 1 ns before the
 edge. The droop is the change from that same point to the end of the hold phase, scaled to 500 ns.
 Linearity and gain error come from the straight line through the 0.4 V and 0.9 V levels. The first
-transient runs the ten samples with steps of at most 0.5 ns. A second transient runs the first
+transient runs the ten samples with steps of at most 1 ns. A second transient runs the first
 2.15 us again, which hold the four jumps, at 10 ps for the device stress. It probes every net pair
 across a gate-source, gate-drain or drain-source of a device of the sampler, and that list is
 written into the deck by ``benches/sampler/stress_pairs.py`` from build/spice/sampler.spice.
@@ -64,4 +64,150 @@ Figures
 -------
 
 .. figures: written by doc/sampler_figures.py from a signoff run; do not edit
+
+Figures of ``signoff run signoff/sampler.toml`` at commit 4d6dbb6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Netlist
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - linearity (mV)
+     - at most 2
+     - schematic
+     - 0.2307
+     - 0.2072
+     - 0.2791
+     - 0.362
+     - 0.4135
+     - 0.1101
+     - 0.1931
+   * - gain_error (%)
+     - -0.5 to 0.5
+     - schematic
+     - -0.08728
+     - -0.1201
+     - -0.03682
+     - -0.04242
+     - 0.04754
+     - -0.1943
+     - -0.1178
+   * - droop (mV)
+     - at most 1
+     - schematic
+     - 0.2897
+     - 0.1688
+     - 0.5325
+     - 0.1946
+     - 0.5971
+     - 0.1193
+     - 0.3966
+   * - device_stress (V)
+     - at most 1.32
+     - schematic
+     - 1.236
+     - 1.236
+     - 1.241
+     - 1.247
+     - 1.247
+     - 1.237
+     - 1.242
+   * - on_resistance (ohm)
+     - at most 250
+     - schematic
+     - 164.2
+     - 161.8
+     - 189.6
+     - 171.9
+     - 201.8
+     - 150
+     - 189.2
+   * - ron_flatness (stretch) (%)
+     - at most 5
+     - schematic
+     - 13.86
+     - 16.48
+     - 11.61
+     - 17.09
+     - 12.31
+     - 14.54
+     - 11.07
+   * - pedestal (stretch) (mV)
+     - at most 1
+     - schematic
+     - 1.021
+     - 1.119
+     - 0.9131
+     - 0.973
+     - 0.7728
+     - 1.291
+     - 1.06
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest pair
+     - Voltage (V)
+     - Devices
+   * - tt
+     - BOTTOM to CLKBD
+     - 1.2360
+     - MWIDE gate-source
+   * - tt_cold
+     - BOTTOM to CASC
+     - 1.2363
+     - MOFF drain-source
+   * - tt_hot
+     - BOTTOM to CLKBD
+     - 1.2407
+     - MWIDE gate-source
+   * - ss_cold
+     - ENB to VDD
+     - 1.2475
+     - MENBP drain-source
+   * - ss_hot
+     - GATE to VIN
+     - 1.2467
+     - MS gate-drain, MIN gate-drain
+   * - ff_cold
+     - BOTTOM to CLKBD
+     - 1.2366
+     - MWIDE gate-source
+   * - ff_hot
+     - BOTTOM to CLKBD
+     - 1.2424
+     - MWIDE gate-source
+
 .. end of figures
+
+Every binding row holds on the schematic at all seven corners. The rows stand open on the pending
+list only because the sampler is not laid out yet, and signoff judges a row on the extracted
+netlists of both cells.
+
+The largest device voltage is 1.247 V, 73 mV inside the limit. At ss_hot it lies between GATE and
+VIN (MS and MIN). At the other corners it lies between the bottom plate and a clock net or across
+an inverter of the logic, about 40 mV past the 1.2 V swing. The stress part was run again once at
+2 ps, a fifth of the bench's step, outside CI, on the sampler's netlist and the op-amp extracted
+with capacitance only by ``signoff extract``: the peak moved from 1.2360 V to 1.2365 V at tt and
+from 1.2467 V to 1.2466 V at ss_hot.
+
+The pedestal misses its 1 mV stretch row at four corners, by up to 0.29 mV at ff_cold. The hold
+capacitor is sized for the gain error, and the sizing's charge estimate puts 1 mV at about 2.1 pF,
+a little more than the 1.72 pF that the four plates give at ff_cold. The flatness of the on-
+resistance, 11 to 17 percent against 5, follows from the body effect of MS. The area row needs the
+layout.
+
+The droop is largest at the hot corners (0.60 mV at ss_hot). A run at tt_hot that wrote the hold
+node showed that most of it is the hold node itself moving while VIN changes during hold: 0.44 mV
+up in the sample at 0.9 V while VIN falls to 0.4 V, and 0.10 to 0.15 mV down when VIN rises. That
+coupling has not been traced to its devices yet.
+

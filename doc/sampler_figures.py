@@ -51,9 +51,11 @@ def stress_peak(run, corner, netlist):
     first, second = name[len("stress_"):].upper().split("_", 1)
     devices = []
     for device, drain, gate, source in stress_pairs.devices(netlist):
+        # the unit's instance name without the netlister's X and unit number
+        unit = device.split(".")[-1][1:].rsplit("_", 1)[0]
         for tag, pair in (("gate-source", (gate, source)), ("gate-drain", (gate, drain)), ("drain-source", (drain, source))):
-            if sorted(pair) == sorted((first, second)):
-                devices.append(f"{device.split('.')[-1]} {tag}")
+            if sorted(pair) == sorted((first, second)) and f"{unit} {tag}" not in devices:
+                devices.append(f"{unit} {tag}")
     return f"{first} to {second}", found[name], devices
 
 

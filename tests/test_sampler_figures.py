@@ -38,7 +38,7 @@ def test_largest_pair_is_taken_either_order(tmp_path, order):
     run = run_folder(tmp_path, {"tt": "\n".join(lines if order else lines[::-1]) + "\nstress_v = 1.31\n"})
     pair, value, devices = figures.stress_peak(run, "tt", NETLIST)
     assert (pair, value) == ("GATE to VIN", 1.31)
-    assert devices == ["XMS_1 gate-drain"]
+    assert devices == ["MS gate-drain"]
 
 
 def test_tables_name_the_commit_and_every_corner(tmp_path):
