@@ -32,9 +32,9 @@ still near VIN, and the cascode never sees more than VDD. Second, the boost ramp
 nanoseconds through the weak long device MIN, and the hold node follows the gate, which matters at a
 track edge after VIN moved by 0.5 V during hold. Third, once the boost has ramped, the complementary
 pair MPASSN and MPASSP ties BOTTOM to VIN through RPASS, so the gate follows an input that steps
-during track. RPASS slows the gate on such a step to about the pace at which the hold node follows
-through the switch, and a capacitor CBOT on BOTTOM sets that pace. Without them the gate ran ahead
-of the hold node by 1.32 V at the slow hot corner on a 1 ns step from 0.4 V to 0.9 V.
+during track. RPASS and a capacitor CBOT on BOTTOM make the gate follow such a step later than the input
+and sooner than the hold node, which lags the input through the switch. Without them the gate ran
+1.32 V above the hold node at the slow hot corner on a 1 ns step from 0.4 V to 0.9 V.
 
 The half-size dummy MSD, with both sides on VHOLD, turns on from the twice-delayed inverted clock
 after the switch has turned off, and takes back part of the charge that MS leaves on the hold node.

@@ -87,6 +87,11 @@ def test_cancelling_dummy_is_half_the_switch():
         cells.switch(dict(cells.read_sizing(), switch={"finger": 1.5, "length": 0.13, "units": 3}))
 
 
+def test_odd_stack_is_refused():
+    with pytest.raises(ValueError, match="even unit count"):
+        cells.stack(dict(cells.read_sizing(), stack={"finger": 0.3, "length": 0.13, "cascode_units": 2, "off_units": 3}))
+
+
 def test_boost_well_and_dummies_sit_on_the_top_plate():
     boost = cells.boost()
     assert boost.well == "TOP" and boost.dummy == "TOP"

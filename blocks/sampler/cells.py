@@ -22,7 +22,7 @@ def switch(sizing=None):
     """The switch and its half-size cancelling dummy, which shares VHOLD on both sides. The dummy
     turns on from the twice-delayed inverted clock, after the switch gate has fallen, so it takes
     its channel charge from VHOLD and not through the switch from VIN. The end dummies sit on VHOLD
-    as well, because an off device from VHOLD to VSS leaks more than the droop row allows at 125 C."""
+    as well, so no off device joins the hold node to VSS, where it would leak at 125 C."""
     sizing = sizing or read_sizing()
     size = sizing["switch"]
     if size["units"] % 2:
@@ -58,6 +58,8 @@ def stack(sizing=None):
     kicked above VDD by the CLKB edge, so the row has no dummies, whose gates would sit on a rail."""
     sizing = sizing or read_sizing()
     size = sizing["stack"]
+    if size["off_units"] % 2:
+        raise ValueError(f"MOFF flanks the cascode on both sides, so it needs an even unit count, not {size['off_units']}")
     off = "A" * (size["off_units"] // 2)
     return MosArray(
         name="sampler_stack", polarity="nmos", width=size["finger"], length=size["length"],
@@ -82,9 +84,10 @@ def pull(sizing=None):
 
 
 def rpass(sizing=None):
-    """The resistor between the strong bottom-plate path and BOTTOM. With it the bottom plate, and
-    so the gate, follows a fast input step about as slowly as the hold node does through the switch.
-    Without it the gate ran ahead of VHOLD on a 0.4 V to 0.9 V step in track by 1.32 V at ss_hot."""
+    """The resistor between the strong bottom-plate path and BOTTOM. With it and CBOT, the bottom
+    plate, and so the gate, follows a fast input step later than the input and sooner than the
+    hold node. Without either, the gate ran 1.32 V above VHOLD on a 0.4 V to 0.9 V step in track
+    at ss_hot."""
     sizing = sizing or read_sizing()
     size = sizing["rpass"]
     return PassiveArray(name="sampler_rpass", kind="rppd", width=size["width"], length=size["length"],
