@@ -46,19 +46,23 @@ Track-and-hold bench
 --------------------
 
 ``benches/sampler/th.sp`` runs the sampler with the op-amp follower on a 2 pF load and a 10 uA
-reference, at 1 MS/s with 1 ns edges. Ten samples hold 0.4 V, then 0.9 V, then 0.4 V again, then
-the seven inner levels out of order, so 0.4 V to 0.9 V and 0.9 V to 0.4 V come in consecutive
-samples with VIN changing during hold. In the 0.9 V sample the input also steps to 0.4 V 100 ns into
-track and back up 100 ns later, so the switch follows it while it conducts.
+reference, at 1 MS/s with 1 ns edges. VIN rises to 0.9 V in the first hold while the hold node sits
+at 0.4 V from its initial condition. The first sample then holds 0.9 V, with the input stepping to
+0.4 V 100 ns into its track phase and back up 100 ns later, so the switch follows it while it
+conducts. The next two samples hold 0.4 V and 0.9 V, each entered during hold from the other end of
+the range, and the seven inner levels follow out of order.
 
 Each held level is the buffered output 100 ns after the hold edge, when the follower has settled
 (its step bench gives at most 49 ns). The pedestal is that level minus the output 1 ns before the
 edge. The droop is the change from that same point to the end of the hold phase, scaled to 500 ns.
 Linearity and gain error come from the straight line through the 0.4 V and 0.9 V levels. The first
 transient runs the ten samples with steps of at most 1 ns. A second transient runs the first
-2.15 us again, which hold the four jumps, at 10 ps for the device stress. It probes every net pair
-across a gate-source, gate-drain or drain-source of a device of the sampler, and that list is
-written into the deck by ``benches/sampler/stress_pairs.py`` from build/spice/sampler.spice.
+1.15 us again at 10 ps for the device stress. It holds the track edge after the rise in the first
+hold, the two steps within track and the track edge after the fall in hold, while the rise in hold
+between real samples (1.8 us) is left to the coarse run, because a fine run that long would break
+the CI budget. The stress probes cover every net pair across a gate-source, gate-drain or drain-
+source of a device of the sampler, and that list is written into the deck by
+``benches/sampler/stress_pairs.py`` from build/spice/sampler.spice.
 
 Figures
 -------

@@ -84,7 +84,7 @@ def four_jumps(deck):
             if track_end > start:
                 track_end -= period
             held_before = np.interp(track_end, *zip(*points))
-            if round(float(held_before), 3) == pair[0]:
+            if track_end > delay and round(float(held_before), 3) == pair[0]:
                 seen.add(("hold", pair))
     return seen
 
@@ -97,11 +97,11 @@ def test_deck_holds_all_four_jumps():
 def test_a_missing_jump_is_seen():
     deck = DECK.read_text()
     # the step back up within track removed: the 0.4 V to 0.9 V step in track is gone
-    changed = deck.replace("1300n 0.4 1301n 0.9", "1300n 0.4 1301n 0.4")
+    changed = deck.replace("300n 0.4 301n 0.9", "300n 0.4 301n 0.4")
     assert changed != deck
     assert ("track", (0.4, 0.9)) not in four_jumps(changed)
-    # the input left at 0.9 V in the second hold phase: no 0.9 V to 0.4 V jump in hold
-    kept = deck.replace("1800n 0.9 1801n 0.4", "1800n 0.9 1801n 0.9")
+    # the input left at 0.9 V in the first hold phase: no 0.9 V to 0.4 V jump in hold
+    kept = deck.replace("800n 0.9 801n 0.4", "800n 0.9 801n 0.9")
     assert kept != deck
     assert ("hold", (0.9, 0.4)) not in four_jumps(kept)
 
@@ -109,16 +109,25 @@ def test_a_missing_jump_is_seen():
 def test_stress_run_covers_the_jumps_at_ten_picoseconds():
     deck = DECK.read_text()
     points, clock = stimulus(deck)
+    delay, rise, fall, width, period = clock
     runs = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.MULTILINE)
     assert len(runs) == 2
     step, stop, most = (number(value) for value in runs[1])
     assert most <= 10e-12 and step <= 10e-12
-    last = max(start for kind, start, before, after, edge in jumps(points, clock)
-               if {round(before, 3), round(after, 3)} == {0.4, 0.9})
-    # the last jump shows at the following track edge
-    delay, rise, fall, width, period = clock
-    edge = last - ((last - delay) % period) + period
-    assert stop >= edge + 20e-9
+    # the fine run needs each kind of jump once, with 20 ns after the edge where it shows; a rise in
+    # the first hold counts, with the hold node at its initial condition
+    initial = float(re.search(r"^\.ic v\(vhold\)=(\S+)", deck, re.MULTILINE).group(1))
+    covered = set()
+    for kind, start, before, after, edge in jumps(points, clock):
+        pair = (round(before, 3), round(after, 3))
+        if pair not in ((0.4, 0.9), (0.9, 0.4)):
+            continue
+        shows = start if kind == "track" else start - ((start - delay) % period) + period
+        if kind == "hold" and start < delay and initial != pair[0]:
+            continue
+        if shows + 20e-9 <= stop:
+            covered.add((kind, pair))
+    assert covered == {("hold", (0.4, 0.9)), ("hold", (0.9, 0.4)), ("track", (0.4, 0.9)), ("track", (0.9, 0.4))}
 
 
 def test_nine_levels_evenly_spread():
@@ -191,7 +200,7 @@ def tt_run(tmp_path_factory):
     text = netlist.text(cells.sampler()) + netlist.text(opamp.opamp())
     # the waveform is written after the coarse run, and the fine run is cut short to save time
     replace = {"* the counted sample of each level and its input": "wrdata out.dat v(out)",
-               "tran 10p 2150n 0 10p": "tran 10p 20n 0 10p"}
+               "tran 10p 1150n 0 10p": "tran 10p 20n 0 10p"}
     printed = spice.run(spice.bench(DECK, spice.corner("tt", sizing.LIMITS), text, replace), folder,
                         ["inl_mv", "gain_error_pct", "droop_mv", "pedestal_mv"])
     data = np.loadtxt(folder / "out.dat")
