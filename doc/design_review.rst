@@ -66,7 +66,7 @@ Review of the plan
      - low
      - A switch sized for 250 ohm injects 8 to 10 fC, so a 1 mV pedestal would need 8 to 10 pF of plain hold capacitance. The 1,500 um2 area row has room for at most 2.25 pF of MIM.
      - Both rows are stretch rows of the sampler specification. The pedestal is to be reached by charge cancellation (a half-size dummy switch) or by bottom-plate sampling, and the area row may stay unmet.
-     - th.pedestal_mv, printed by signoff on the schematic (0.77 to 1.29 mV over the seven corners, doc/sampler.rst). The sampler has a half-size dummy switch, and its hold capacitor is set by the gain error row, not the pedestal (four 17.75 um plates, 1.72 to 2.10 pF). sampler.area_um2 needs the sampler's layout.
+     - th.pedestal_mv, printed by signoff on the schematic (0.80 to 1.37 mV over the seven corners, doc/sampler.rst). The sampler has a half-size dummy switch, and its hold capacitor is set by the gain error row, not the pedestal (four 17.75 um plates, 1.72 to 2.10 pF). sampler.area_um2 needs the sampler's layout.
    * - 11
      - medium
      - If the build reran sizing, the faulted copy for halve_m6 would either lose its patch or stop at the sizing comparison. Neither counts as a catch.

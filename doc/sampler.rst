@@ -69,7 +69,7 @@ Figures
 
 .. figures: written by doc/sampler_figures.py from a signoff run; do not edit
 
-Figures of ``signoff run signoff/sampler.toml`` at commit 4d6dbb6.
+Figures of ``signoff run signoff/sampler.toml`` at commit 3933bca.
 
 .. list-table::
    :header-rows: 1
@@ -87,43 +87,43 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 4d6dbb6.
    * - linearity (mV)
      - at most 2
      - schematic
-     - 0.2307
-     - 0.2072
-     - 0.2791
-     - 0.362
-     - 0.4135
-     - 0.1101
-     - 0.1931
+     - 0.2621
+     - 0.2203
+     - 0.3095
+     - 0.3912
+     - 0.4106
+     - 0.1218
+     - 0.2129
    * - gain_error (%)
      - -0.5 to 0.5
      - schematic
-     - -0.08728
-     - -0.1201
-     - -0.03682
-     - -0.04242
-     - 0.04754
-     - -0.1943
-     - -0.1178
+     - -0.1116
+     - -0.141
+     - -0.06212
+     - -0.06562
+     - 0.01892
+     - -0.213
+     - -0.141
    * - droop (mV)
      - at most 1
      - schematic
-     - 0.2897
-     - 0.1688
-     - 0.5325
-     - 0.1946
-     - 0.5971
-     - 0.1193
-     - 0.3966
+     - 0.1218
+     - 0.05138
+     - 0.2921
+     - 0.06779
+     - 0.3409
+     - 0.06378
+     - 0.2292
    * - device_stress (V)
      - at most 1.32
      - schematic
      - 1.236
      - 1.236
+     - 1.24
      - 1.241
      - 1.247
-     - 1.247
-     - 1.237
-     - 1.242
+     - 1.236
+     - 1.241
    * - on_resistance (ohm)
      - at most 250
      - schematic
@@ -147,13 +147,13 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 4d6dbb6.
    * - pedestal (stretch) (mV)
      - at most 1
      - schematic
-     - 1.021
-     - 1.119
-     - 0.9131
-     - 0.973
-     - 0.7728
-     - 1.291
-     - 1.06
+     - 1.079
+     - 1.196
+     - 0.9399
+     - 1.051
+     - 0.7978
+     - 1.375
+     - 1.108
 
 .. list-table::
    :header-rows: 1
@@ -164,31 +164,31 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 4d6dbb6.
      - Devices
    * - tt
      - BOTTOM to CLKBD
-     - 1.2360
+     - 1.2358
      - MWIDE gate-source
    * - tt_cold
      - BOTTOM to CASC
-     - 1.2363
+     - 1.2357
      - MOFF drain-source
    * - tt_hot
      - BOTTOM to CLKBD
-     - 1.2407
+     - 1.2402
      - MWIDE gate-source
    * - ss_cold
-     - ENB to VDD
-     - 1.2475
-     - MENBP drain-source
+     - GATE to VIN
+     - 1.2413
+     - MS gate-drain, MIN gate-drain
    * - ss_hot
      - GATE to VIN
-     - 1.2467
+     - 1.2468
      - MS gate-drain, MIN gate-drain
    * - ff_cold
      - BOTTOM to CLKBD
-     - 1.2366
+     - 1.2363
      - MWIDE gate-source
    * - ff_hot
      - BOTTOM to CLKBD
-     - 1.2424
+     - 1.2413
      - MWIDE gate-source
 
 .. end of figures
@@ -197,21 +197,19 @@ Every binding row holds on the schematic at all seven corners. The rows stand op
 list only because the sampler is not laid out yet, and signoff judges a row on the extracted
 netlists of both cells.
 
-The largest device voltage is 1.247 V, 73 mV inside the limit. At ss_hot it lies between GATE and
-VIN (MS and MIN). At the other corners it lies between the bottom plate and a clock net or across
-an inverter of the logic, about 40 mV past the 1.2 V swing. The stress part was run again once at
-2 ps, a fifth of the bench's step, outside CI, on the sampler's netlist and the op-amp extracted
-with capacitance only by ``signoff extract``: the peak moved from 1.2360 V to 1.2365 V at tt and
-from 1.2467 V to 1.2466 V at ss_hot.
+The largest device voltage is 1.247 V, 73 mV inside the limit. At the slow corners it lies between
+GATE and VIN (MS and MIN). At the other corners it lies between the bottom plate and a clock net or CASC,
+about 40 mV past the 1.2 V swing. The fine part was run again once at 2 ps, a fifth of the bench's
+step, outside CI, on the sampler's netlist and the op-amp extracted with capacitance only by
+``signoff extract``: the peak moved from 1.2358 V to 1.2363 V at tt and from 1.2468 V to 1.2467 V
+at ss_hot.
 
-The pedestal misses its 1 mV stretch row at four corners, by up to 0.29 mV at ff_cold. The hold
+The pedestal misses its 1 mV stretch row at five corners, by up to 0.37 mV at ff_cold. The hold
 capacitor is sized for the gain error, and the sizing's charge estimate puts 1 mV at about 2.1 pF,
-a little more than the 1.72 pF that the four plates give at ff_cold. The flatness of the on-
-resistance, 11 to 17 percent against 5, follows from the body effect of MS. The area row needs the
-layout.
+more than the 1.72 pF that the four plates give at ff_cold. The flatness of the on-resistance, 11
+to 17 percent against 5, follows from the body effect of MS. The area row needs the layout.
 
-The droop is largest at the hot corners (0.60 mV at ss_hot). A run at tt_hot that wrote the hold
-node showed that most of it is the hold node itself moving while VIN changes during hold: 0.44 mV
-up in the sample at 0.9 V while VIN falls to 0.4 V, and 0.10 to 0.15 mV down when VIN rises. That
-coupling has not been traced to its devices yet.
-
+The droop is largest at the hot corners (0.34 mV at ss_hot). An earlier ordering of the levels,
+run at tt_hot with the hold node written out, showed that most of it is the hold node itself moving
+while VIN changes during hold: 0.44 mV up while VIN fell from 0.9 V to 0.4 V, and 0.10 to 0.15 mV
+down when VIN rose. That coupling has not been traced to its devices yet.
