@@ -36,6 +36,10 @@ row = "unbuilt:cell:sampler"
 cell = "sampler"
 
 [[part]]
+row = "unbuilt:cell:opamp_compact"
+cell = "opamp_compact"
+
+[[part]]
 row = "unbuilt:cell:symmetric_ota"
 cell = "symmetric_ota"
 
@@ -102,6 +106,10 @@ path = "lef/sampler.lef"
 [[part]]
 row = "unbuilt:view:sampler_symbol"
 path = "blocks/sampler/sampler.sym"
+
+[[part]]
+row = "unbuilt:view:sampler_veriloga"
+path = "blocks/sampler/sampler.va"
 
 [[part]]
 row = "unbuilt:check:rings"
