@@ -138,7 +138,7 @@ A later review of the plan found two more cases, both in the sampler.
      - The plan sets no order for the nine held levels of th, and a rising staircase of 62.5 mV steps keeps the switch's gate-to-VHOLD voltage near 1.16 V, so device_stress passes. When VIN moves from 0.4 V to 0.9 V during hold, the gate heads for 2.0 V at the next CLK rise while VHOLD is still near 0.4 V. A gate edge of 0.2 to 0.3 ns beats the 0.5 ns (250 ohm, 2 pF) that VHOLD needs to rise the 0.28 V that would keep the difference under 1.32 V, so up to 1.6 V appears at every such sample.
      - medium
      - The nine levels of th are ordered so that 0.4 V to 0.9 V and 0.9 V to 0.4 V come in consecutive samples, with VIN changing during hold. stress_v is taken over those track edges with a time step that resolves the gate rise.
-     - benches/sampler/th.sp holds 0.9 V, 0.4 V and 0.9 V in its first three samples, with VIN changing during hold, and tests/test_th_bench.py::test_deck_holds_all_four_jumps fails unless both jumps in hold and both steps in track are there. stress_v is taken at 10 ps over the first 1.15 us, which hold a rise in hold (from the hold node's initial 0.4 V), the fall in hold and both steps in track, and spec:device_stress holds on the schematic at all seven corners (doc/sampler.rst).
+     - benches/sampler/th.sp holds 0.9 V, 0.4 V and 0.9 V in its first three samples, with VIN changing during hold, and tests/test_th_bench.py::test_deck_holds_all_four_jumps fails unless both jumps in hold and both steps in track are there. benches/sampler/stress.sp runs the same circuit and stimulus over the first 2.15 us, which hold a rise in hold from the hold node's initial 0.4 V, both steps in track, the fall in hold and a rise in hold between two real samples, and spec:device_stress holds on the schematic at all seven corners (doc/sampler.rst).
    * - 2
      - In the boost PMOS array every dummy had its gate and outer diffusion on VDD and its inner diffusion on the neighbouring source, which is the boost capacitor's top plate. In track with VIN = 0.9 V the plate should sit near 2.0 V, so the dummy sees 0.8 V of source-gate voltage and pulls the plate down to about 1.6 V, leaving the switch about 0.7 V of gate drive instead of 1.1 V. Layout and netlist agree, so LVS does not see it.
      - medium
@@ -168,8 +168,8 @@ on the schematic, found five more cases.
    * - 14
      - high
      - Stress needs a fine step (the peak moved 25 mV between 50 ps and 10 ps), and th with the op-amp at 10 ps for the whole run would take about 15 core-minutes a corner, which breaks the CI budget.
-     - th runs its ten samples at a coarse step and only the first 1.15 us at 10 ps, which hold a rise of VIN in the first hold, both steps in track and the fall in hold. A rerun of the stress at 2 ps was made once outside CI at tt and ss_hot.
-     - tests/test_th_bench.py::test_stress_run_covers_the_jumps_at_ten_picoseconds, and the CI time that each issue reports. The 2 ps rerun is given in doc/sampler.rst.
+     - th runs its ten samples at a coarse step. The stress bench runs the first 2.15 us with steps of at most 1 ns, and grids of breakpoints every 20 ps from 1 ns before each clock edge and each jump of VIN to 30 ns after a track edge, 15 ns after a hold edge or a step in track and 5 ns after a jump in hold. It is a bench of its own, so the hold_leak fault, judged on droop, reruns only th. Finer grids were run once outside CI at ss_cold and ss_hot.
+     - tests/test_th_bench.py::test_stress_run_covers_every_jump_and_edge, and the CI time that each issue reports. The finer grids are given in doc/sampler.rst.
    * - 15
      - medium
      - The buffered output is still settling from the pedestal early in hold, so a droop window that opens at the edge measures the pedestal, and one that opens late can hide a leak.

@@ -55,14 +55,56 @@ the range, and the seven inner levels follow out of order.
 Each held level is the buffered output 100 ns after the hold edge, when the follower has settled
 (its step bench gives at most 49 ns). The pedestal is that level minus the output 1 ns before the
 edge. The droop is the change from that same point to the end of the hold phase, scaled to 500 ns.
-Linearity and gain error come from the straight line through the 0.4 V and 0.9 V levels. The first
-transient runs the ten samples with steps of at most 1 ns. A second transient runs the first
-1.15 us again at 10 ps for the device stress. It holds the track edge after the rise in the first
-hold, the two steps within track and the track edge after the fall in hold, while the rise in hold
-between real samples (1.8 us) is left to the coarse run, because a fine run that long would break
-the CI budget. The stress probes cover every net pair across a gate-source, gate-drain or drain-
-source of a device of the sampler, and that list is written into the deck by
-``benches/sampler/stress_pairs.py`` from build/spice/sampler.spice.
+Linearity and gain error come from the straight line through the 0.4 V and 0.9 V levels. The
+transient runs the ten samples with steps of at most 1 ns.
+
+Stress bench
+------------
+
+``benches/sampler/stress.sp`` runs th's circuit, clock and input over the first 2.15 us for the
+device stress. That span holds the track edge after the rise of VIN in the first hold, the two
+steps within track, the track edge after the fall in hold, and the track edge after the rise in
+hold at 1.8 us, the first rise between two real samples. The step is at most 1 ns. Grids of
+breakpoints every 20 ps keep it within 11 ps from 1 ns before each edge of CLK and each jump of VIN
+to 30 ns after a track edge, 15 ns after a hold edge or a step in track, and 5 ns after a jump in
+hold. At ss_hot EN rises about 17 ns after the track edge, and the delayed clocks settle within
+10 ns of the hold edge. The stress probes cover every net pair across a gate-source, gate-drain or
+drain-source of a device of the sampler, and that list is written into the deck by
+``benches/sampler/stress_pairs.py`` from build/spice/sampler.spice. The bench prints each pair's
+peak, stress_v as the largest, and a line that names its pair.
+
+The grid was compared once outside CI with finer ones, on the decks that ``signoff sim`` wrote for
+the netlists of commit 6b2b8d6 (the sampler's schematic and the op-amp extracted with capacitance
+only), with only the grid changed and every probed net written out. The peaks are sharp: on the
+hold edge at ss_cold ENB dips to -53 mV, below half that for 28 ps, and then rises by 1.1 V in
+about 60 ps, so a peak is read between two time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ss_cold stress_v (V)
+     - ss_hot stress_v (V)
+   * - 20 ps grid, the bench's
+     - 1.2515
+     - 1.2467
+   * - 10 ps grid
+     - 1.2521
+     -
+   * - 5 ps grid
+     - 1.2530
+     - 1.2467
+   * - 25 ps grid
+     - 1.2457
+     - 1.2468
+   * - 10 ps step over the whole 2.15 us
+     - 1.2475
+     - 1.2468
+
+Between the 20 ps and 5 ps grids each pair's peak over the run moved by at most 1.9 mV at ss_cold
+and 1.4 mV at ss_hot. At ss_cold the largest pair is ENB to VDD, an undershoot of ENB on the hold
+edge at 1.6 us, with VIN at 0.4 V. The earlier bench's fine run stopped at 1.15 us, so it saw only
+the hold edge at 0.6 us with VIN at 0.9 V, where the same pair reads 1.2414 V with the 5 ps grid.
 
 Figures
 -------

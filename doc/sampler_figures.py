@@ -36,8 +36,8 @@ def read_values(run):
 
 
 def stress_peak(run, corner, netlist):
-    """(figure, value, devices) of the largest probed pair in the th run at one corner."""
-    log = Path(run) / "spec" / "th" / corner / "run.log"
+    """(figure, value, devices) of the largest probed pair in the stress run at one corner."""
+    log = Path(run) / "spec" / "stress" / corner / "run.log"
     if not log.is_file():
         raise FiguresError(f"{log} is missing")
     found = {}

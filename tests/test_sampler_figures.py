@@ -26,7 +26,7 @@ def run_folder(tmp_path, logs):
     rows = ["row,where,value,unit,netlist"] + [f"device_stress,{corner},1.2,V,schematic" for corner in CORNERS]
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
     for corner in CORNERS:
-        folder = spec / "th" / corner
+        folder = spec / "stress" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(logs.get(corner, "stress_gate_vhold = 1.2\nstress_gate_vin = 1.1\n"))
     return tmp_path

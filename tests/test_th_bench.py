@@ -1,4 +1,4 @@
-"""The track-and-hold bench: its stimulus, its stress probes and its figures read a second way."""
+"""The track-and-hold and stress benches: their stimulus, the stress probes and the figures read a second way."""
 
 import re
 import subprocess
@@ -15,6 +15,7 @@ from spurtile.sizing import spice
 from conftest import ROOT
 
 DECK = ROOT / "benches" / "sampler" / "th.sp"
+STRESS = ROOT / "benches" / "sampler" / "stress.sp"
 PAIRS = ROOT / "benches" / "sampler" / "stress_pairs.py"
 NETLIST = ROOT / "build" / "spice" / "sampler.spice"
 UNITS = {"n": 1e-9, "u": 1e-6, "p": 1e-12, "": 1.0}
@@ -106,28 +107,104 @@ def test_a_missing_jump_is_seen():
     assert ("hold", (0.9, 0.4)) not in four_jumps(kept)
 
 
-def test_stress_run_covers_the_jumps_at_ten_picoseconds():
-    deck = DECK.read_text()
+# the circuit and stimulus lines that the stress bench shares with th
+SHARED = ("Vdd", "Ibias", "Cload", "Xdut", "Xbuffer", "Vclk", "Vin")
+# a grid window around each event of the stress run: from 1 ns before it starts to these times after
+# it ends. At ss_hot EN rises about 17 ns after the track edge, and the delayed clocks settle within
+# 10 ns of the hold edge; a jump in hold moves no gate until the next track edge.
+BEFORE = 1e-9
+AFTER = {"track edge": 30e-9, "hold edge": 15e-9, "track jump": 15e-9, "hold jump": 5e-9}
+# the most spacing of a grid's time points
+SPACING = 20e-12
+
+
+def grids(deck):
+    """The breakpoint grids of a deck as (start, stop, spacing), in seconds."""
+    found = []
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("vgrid"):
+            continue
+        values = [number(value) for value in re.search(r"pulse\((.*)\)", line).group(1).split()]
+        delay, rise, fall, width, period, count = values[2:8]
+        found.append((delay, delay + count * period, max(rise, fall, width, period - rise - fall - width)))
+    return found
+
+
+def events(deck):
+    """Every event that the stress run must resolve, as (kind, start, end), up to the run's stop."""
     points, clock = stimulus(deck)
     delay, rise, fall, width, period = clock
-    runs = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.MULTILINE)
-    assert len(runs) == 2
-    step, stop, most = (number(value) for value in runs[1])
-    assert most <= 10e-12 and step <= 10e-12
-    # the fine run needs each kind of jump once, with 20 ns after the edge where it shows; a rise in
-    # the first hold counts, with the hold node at its initial condition
-    initial = float(re.search(r"^\.ic v\(vhold\)=(\S+)", deck, re.MULTILINE).group(1))
-    covered = set()
-    for kind, start, before, after, edge in jumps(points, clock):
-        pair = (round(before, 3), round(after, 3))
-        if pair not in ((0.4, 0.9), (0.9, 0.4)):
-            continue
+    runs = re.findall(r"^tran (\S+) (\S+)", deck, re.MULTILINE)
+    if len(runs) != 1:
+        raise ValueError("the stress deck must hold one transient")
+    stop = number(runs[0][1])
+    found = []
+    edge = delay
+    while edge < stop:
+        found += [("track edge", edge, edge + rise), ("hold edge", edge + rise + width, edge + rise + width + fall)]
+        edge += period
+    found += [(f"{kind} jump", start, start + change) for kind, start, _, _, change in jumps(points, clock)]
+    return [event for event in found if event[1] < stop], stop
+
+
+def uncovered(deck):
+    """The events that no grid covers from BEFORE ahead of them to their time AFTER, within the run."""
+    windows = grids(deck)
+    found, stop = events(deck)
+    missing = []
+    for kind, start, end in found:
+        want = (start - BEFORE, min(end + AFTER[kind], stop))
+        if not any(first <= want[0] + 1e-15 and last >= want[1] - 1e-15 and spacing <= SPACING + 1e-18
+                   for first, last, spacing in windows):
+            missing.append((kind, start))
+    return missing
+
+
+def test_stress_bench_runs_the_circuit_and_stimulus_of_th():
+    th, stress = DECK.read_text(), STRESS.read_text()
+    for name in SHARED:
+        assert source(stress, name) == source(th, name)
+    for directive in (".ic", ".nodeset", ".option"):
+        assert [line for line in stress.splitlines() if line.startswith(directive)] == \
+            [line for line in th.splitlines() if line.startswith(directive)]
+
+
+def test_stress_run_covers_every_jump_and_edge():
+    deck = STRESS.read_text()
+    assert uncovered(deck) == []
+    # all four jumps are in the run, and the rise in hold comes once between two real samples,
+    # not only from the hold node's initial condition
+    points, clock = stimulus(deck)
+    _, stop = events(deck)
+    delay, rise, fall, width, period = clock
+    seen = set()
+    for kind, start, before, after, _ in jumps(points, clock):
+        # a jump in hold shows at the next track edge
         shows = start if kind == "track" else start - ((start - delay) % period) + period
-        if kind == "hold" and start < delay and initial != pair[0]:
-            continue
-        if shows + 20e-9 <= stop:
-            covered.add((kind, pair))
-    assert covered == {("hold", (0.4, 0.9)), ("hold", (0.9, 0.4)), ("track", (0.4, 0.9)), ("track", (0.9, 0.4))}
+        if shows + AFTER["track edge"] <= stop and (kind == "track" or start > delay):
+            seen.add((kind, before < after))
+    assert seen == {("track", True), ("track", False), ("hold", True), ("hold", False)}
+
+
+def test_a_gap_in_the_grid_is_seen():
+    deck = STRESS.read_text()
+    first = next(line for line in deck.splitlines() if line.lower().startswith("vgrid"))
+    assert uncovered(deck.replace(first + "\n", "")) != []
+    values = re.search(r"pulse\((.*)\)", first).group(1).split()
+    # one pulse fewer: the window ends one period short
+    shorter = " ".join(values[:7] + [str(int(values[7]) - 1)])
+    assert uncovered(deck.replace(first, first.replace(" ".join(values), shorter))) != []
+    # a grid 1 ps wider than the most spacing
+    wider = " ".join(values[:3] + [f"{(number(value) + (1e-12 if index < 3 else 4e-12)) * 1e12:g}p"
+                                   for index, value in enumerate(values[3:7])] + values[7:])
+    assert max(spacing for _, _, spacing in grids(deck.replace(first, first.replace(" ".join(values), wider)))) > SPACING
+    assert uncovered(deck.replace(first, first.replace(" ".join(values), wider))) != []
+
+
+def test_a_second_transient_fails():
+    with pytest.raises(ValueError, match="one transient"):
+        events(STRESS.read_text().replace("\n.control\n", "\n.control\ntran 1n 10n\n"))
 
 
 def test_nine_levels_evenly_spread():
@@ -138,9 +215,39 @@ def test_nine_levels_evenly_spread():
 
 
 def test_stress_probes_are_current():
-    done = subprocess.run([sys.executable, str(PAIRS), str(NETLIST), str(DECK), "--check"],
+    done = subprocess.run([sys.executable, str(PAIRS), str(NETLIST), str(STRESS), "--check"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+# two devices whose gate-source pairs see unequal voltages, for the probes' choice of the largest
+SMALL = """.subckt sampler_x GATE PASS VSS
+XMA_1 VSS GATE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMB_1 VSS PASS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends sampler_x
+.subckt sampler VIN VHOLD CLK VDD VSS
+XU GATE PASS VSS sampler_x
+.ends sampler
+"""
+
+
+@pytest.mark.parametrize("gate, passing, largest", [(0.9, 0.7, "gate to vss"), (0.7, 0.9, "pass to vss")])
+def test_probes_name_the_largest_pair(tmp_path, gate, passing, largest):
+    sys.path.insert(0, str(PAIRS.parent))
+    import stress_pairs
+    lines = stress_pairs.probes(SMALL)
+    # the pairs' nets driven by sources in place of the devices, so that ngspice needs no models
+    deck = "\n".join(["* probes of two pairs", ".subckt sampler VIN VHOLD CLK VDD VSS",
+                      f"VG GATE VSS pulse(0 {gate} 1n 1n 1n 2n 10n)", f"VP PASS VSS pulse(0 {passing} 1n 1n 1n 2n 10n)",
+                      ".ends sampler", "Xdut vin vhold clk vdd 0 sampler", "Vin vin 0 0", ".control", "tran 0.1n 10n"]
+                     + lines + [".endc", ".end", ""])
+    (tmp_path / "probes.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "probes.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = dict(re.findall(r"^(stress_\w+) = (\S+)$", done.stdout, re.MULTILINE))
+    assert float(printed["stress_v"]) == pytest.approx(max(gate, passing), abs=1e-6)
+    assert float(printed["stress_gate_vss"]) == pytest.approx(gate, abs=1e-6)
+    assert f"largest pair: {largest}" in done.stdout.splitlines()
 
 
 def test_a_device_that_the_bench_does_not_probe_fails(tmp_path):
@@ -148,7 +255,7 @@ def test_a_device_that_the_bench_does_not_probe_fails(tmp_path):
                                        "XEXTRA_1 GATE CASC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2\n.ends sampler_stack")
     extra = tmp_path / "sampler.spice"
     extra.write_text(text)
-    done = subprocess.run([sys.executable, str(PAIRS), str(extra), str(DECK), "--check"],
+    done = subprocess.run([sys.executable, str(PAIRS), str(extra), str(STRESS), "--check"],
                           capture_output=True, text=True)
     assert done.returncode == 1 and "does not probe" in done.stderr
 
@@ -157,18 +264,18 @@ def test_a_device_that_the_bench_does_not_probe_fails(tmp_path):
 def test_garbled_netlist_fails(tmp_path, text):
     path = tmp_path / "sampler.spice"
     path.write_text(text)
-    done = subprocess.run([sys.executable, str(PAIRS), str(path), str(DECK), "--check"], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(PAIRS), str(path), str(STRESS), "--check"], capture_output=True, text=True)
     assert done.returncode == 1 and done.stderr.startswith("stress_pairs:")
 
 
 def test_missing_netlist_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(PAIRS), str(tmp_path / "none.spice"), str(DECK), "--check"],
+    done = subprocess.run([sys.executable, str(PAIRS), str(tmp_path / "none.spice"), str(STRESS), "--check"],
                           capture_output=True, text=True)
     assert done.returncode == 1
 
 
 def test_deck_without_generated_part_fails(tmp_path):
-    deck = tmp_path / "th.sp"
+    deck = tmp_path / "stress.sp"
     deck.write_text("* title\n.end\n")
     done = subprocess.run([sys.executable, str(PAIRS), str(NETLIST), str(deck)], capture_output=True, text=True)
     assert done.returncode == 1 and "generated part" in done.stderr
@@ -198,9 +305,8 @@ def tt_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("th")
     deck = DECK.read_text()
     text = netlist.text(cells.sampler()) + netlist.text(opamp.opamp())
-    # the waveform is written after the coarse run, and the fine run is cut short to save time
-    replace = {"* the counted sample of each level and its input": "wrdata out.dat v(out)",
-               "tran 10p 1150n 0 10p": "tran 10p 20n 0 10p"}
+    # the waveform is written after the run
+    replace = {"* the counted sample of each level and its input": "wrdata out.dat v(out)"}
     printed = spice.run(spice.bench(DECK, spice.corner("tt", sizing.LIMITS), text, replace), folder,
                         ["inl_mv", "gain_error_pct", "droop_mv", "pedestal_mv"])
     data = np.loadtxt(folder / "out.dat")

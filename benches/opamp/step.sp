@@ -5,8 +5,21 @@ Vinput inp 0 pwl(0 0.5 100n 0.5 101n 0.7 1100n 0.7 1101n 0.5)
 Cload out 0 2p
 Xdut inp out out ibias vdd 0 opamp
 
+* breakpoint grids, a bench element only: each drives a resistor of its own and no net of the circuit
+Vgrid1 grid1 0 pulse(0 1 99n 0.25n 0.25n 0.25n 1n 102)
+Rgrid1 grid1 0 1k
+Vgrid2 grid2 0 pulse(0 1 1099n 0.25n 0.25n 0.25n 1n 102)
+Rgrid2 grid2 0 1k
+
 .control
-tran 0.1n 2100n 0 0.1n
+* The time step is at most 2 ns, and a grid of breakpoints every 0.25 ns keeps it within 0.14 ns
+* from 1 ns before each input step to 100 ns after it, the settling row's limit. At tt_cold, where a
+* ringing lobe of the fall reaches 0.94 of the band, the settling read 34.766 ns against 34.764 ns
+* with everything a fifth as wide (a 0.05 ns grid and at most 0.4 ns between), 34.774 ns with a
+* 0.1 ns step everywhere and 38.25 ns with 0.5 ns, whose lobe left the band. Halves shorter than
+* 1 us move the final value by more than a tenth of the band: with 400 ns halves the settling at
+* ss_hot read 49.85 ns against 48.88 ns.
+tran 0.25n 2100n 0 2n
 
 * final values at the end of each half
 meas tran final_low find v(out) at = 100n

@@ -1,6 +1,6 @@
-"""Write the stress probes of benches/sampler/th.sp from the sampler's netlist.
+"""Write the stress probes of benches/sampler/stress.sp from the sampler's netlist.
 
-`python3 benches/sampler/stress_pairs.py build/spice/sampler.spice benches/sampler/th.sp` replaces
+`python3 benches/sampler/stress_pairs.py build/spice/sampler.spice benches/sampler/stress.sp` replaces
 the generated part of the deck; `--check` only tells whether it is current."""
 
 import argparse
@@ -78,13 +78,15 @@ def node(net):
 
 
 def probes(text):
-    lines = [BEGIN, "let stress_v = 0"]
+    """The probe lines: each pair's peak, stress_v as the largest and a line that names its pair."""
+    lines = [BEGIN, "let stress_v = 0", "set largest = none"]
     for first, second in pairs(text):
         name = f"stress_{first.lower()}_{second.lower()}"
         lines += [f"let {name} = vecmax(abs({node(first)} - {node(second)}))",
-                  f"let stress_v = stress_v + ({name} gt stress_v) * ({name} - stress_v)",
+                  f"if {name} gt stress_v", f"  let stress_v = {name}", f'  set largest = "{first} to {second}"', "end",
                   f'echo "{name} = $&{name}"']
-    return lines + [END]
+    # ngspice prints the pair's net names in lower case; the line holds no "=", so signoff judges only stress_v
+    return lines + ['echo "stress_v = $&stress_v"', 'echo "largest pair: $largest"', END]
 
 
 def replace(deck, lines):
