@@ -94,6 +94,9 @@ about 60 ps, so a peak is read between two time points.
    * - 5 ps grid
      - 1.2530
      - 1.2467
+   * - 2 ps grid, a tenth of the bench's
+     - 1.2533
+     -
    * - 25 ps grid
      - 1.2457
      - 1.2468
@@ -101,17 +104,18 @@ about 60 ps, so a peak is read between two time points.
      - 1.2475
      - 1.2468
 
-Between the 20 ps and 5 ps grids each pair's peak over the run moved by at most 1.9 mV at ss_cold
-and 1.4 mV at ss_hot. At ss_cold the largest pair is ENB to VDD, an undershoot of ENB on the hold
-edge at 1.6 us, with VIN at 0.4 V. The earlier bench's fine run stopped at 1.15 us, so it saw only
-the hold edge at 0.6 us with VIN at 0.9 V, where the same pair reads 1.2414 V with the 5 ps grid.
+Each pair's peak over the run differed by at most 2.0 mV from the 2 ps grid at ss_cold and by at
+most 1.4 mV from the 5 ps grid at ss_hot, and stress_v read 1.8 mV low at ss_cold. There the
+largest pair is ENB to VDD, an undershoot of ENB on the hold edge at 1.6 us, with VIN at 0.4 V. The
+earlier bench's fine run stopped at 1.15 us, so it saw only the hold edge at 0.6 us with VIN at
+0.9 V, where the same pair reads 1.2414 V with the 5 ps grid.
 
 Figures
 -------
 
 .. figures: written by doc/sampler_figures.py from a signoff run; do not edit
 
-Figures of ``signoff run signoff/sampler.toml`` at commit 3933bca.
+Figures of ``signoff run signoff/sampler.toml`` at commit 3bf4201.
 
 .. list-table::
    :header-rows: 1
@@ -162,10 +166,10 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 3933bca.
      - 1.236
      - 1.236
      - 1.24
-     - 1.241
+     - 1.251
      - 1.247
-     - 1.236
-     - 1.241
+     - 1.237
+     - 1.242
    * - on_resistance (ohm)
      - at most 250
      - schematic
@@ -206,31 +210,31 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 3933bca.
      - Devices
    * - tt
      - BOTTOM to CLKBD
-     - 1.2358
+     - 1.2361
      - MWIDE gate-source
    * - tt_cold
-     - BOTTOM to CASC
-     - 1.2357
-     - MOFF drain-source
+     - BOTTOM to CLK
+     - 1.2361
+     - MKICK gate-source
    * - tt_hot
      - BOTTOM to CLKBD
-     - 1.2402
+     - 1.2404
      - MWIDE gate-source
    * - ss_cold
-     - GATE to VIN
-     - 1.2413
-     - MS gate-drain, MIN gate-drain
+     - ENB to VDD
+     - 1.2515
+     - MENBP drain-source
    * - ss_hot
      - GATE to VIN
-     - 1.2468
+     - 1.2467
      - MS gate-drain, MIN gate-drain
    * - ff_cold
      - BOTTOM to CLKBD
-     - 1.2363
+     - 1.2370
      - MWIDE gate-source
    * - ff_hot
      - BOTTOM to CLKBD
-     - 1.2413
+     - 1.2418
      - MWIDE gate-source
 
 .. end of figures
@@ -239,12 +243,10 @@ Every binding row holds on the schematic at all seven corners. The rows stand op
 list only because the sampler is not laid out yet, and signoff judges a row on the extracted
 netlists of both cells.
 
-The largest device voltage is 1.247 V, 73 mV inside the limit. At the slow corners it lies between
-GATE and VIN (MS and MIN). At the other corners it lies between the bottom plate and a clock net or CASC,
-about 40 mV past the 1.2 V swing. The fine part was run again once at 2 ps, a fifth of the bench's
-step, outside CI, on the sampler's netlist and the op-amp extracted with capacitance only by
-``signoff extract``: the peak moved from 1.2358 V to 1.2363 V at tt and from 1.2468 V to 1.2467 V
-at ss_hot.
+The largest device voltage is 1.251 V at ss_cold, 69 mV inside the limit, where ENB undershoots
+VSS on the hold edge at 1.6 us (MENBP drain-source). At ss_hot it lies between GATE and VIN (MS and
+MIN), and at the other corners between the bottom plate and a clock net, about 36 to 42 mV past the
+1.2 V swing. The stress bench's grid against finer ones is given above.
 
 The pedestal misses its 1 mV stretch row at five corners, by up to 0.37 mV at ff_cold. The hold
 capacitor is sized for the gain error, and the sizing's charge estimate puts 1 mV at about 2.1 pF,
