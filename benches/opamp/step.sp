@@ -18,7 +18,8 @@ Rgrid2 grid2 0 1k
 * with everything a fifth as wide (a 0.05 ns grid and at most 0.4 ns between), 34.774 ns with a
 * 0.1 ns step everywhere and 38.25 ns with 0.5 ns, whose lobe left the band. Halves shorter than
 * 1 us move the final value by more than a tenth of the band: with 400 ns halves the settling at
-* ss_hot read 49.85 ns against 48.88 ns.
+* ss_hot read 49.85 ns against 48.88 ns. All these runs were signoff sim's decks for the netlists of
+* 6b2b8d6, with only the time step, the grid or the halves changed, run outside CI.
 tran 0.25n 2100n 0 2n
 
 * final values at the end of each half

@@ -14,7 +14,8 @@ Xdut inp inn out ibias vdd 0 opamp
 * The coarse sweep finds the inputs that put the output at 50 mV and 1.15 V, offset included,
 * so that the fine sweep spends its points on the gain region. At ss_hot, 100 uV and 1600 points read
 * 0.742197 V against 0.742167 V with a fifth of both spacings (20 uV, 8000 points) and 0.742163 V
-* at 10 uV and 8000 points, in a fifth of the latter's time.
+* at 10 uV and 8000 points, in a fifth of the latter's time (signoff sim's ss_hot deck for the
+* netlists of 6b2b8d6 with the spacings changed, run outside CI).
 dc vdifferential -20m 20m 100u
 meas dc input_low when v(out) = 0.05 rise = 1
 meas dc input_high when v(out) = 1.15 rise = 1
