@@ -15,8 +15,8 @@ all seven corners (doc/opamp.rst).
 
 The second block is the bootstrapped sampling switch with its hold capacitor, run with the op-amp as a
 track-and-hold. Its description (`blocks/sampler/cells.py`) and sizing (`blocks/sampler/sizing.py`)
-stand, and its on-resistance and track-and-hold benches meet every binding row on the schematic at
-all seven corners (doc/sampler.rst, blocks/sampler/README.rst). Its layout comes next.
+stand, and its on-resistance, track-and-hold and device-stress benches meet every binding row on the
+schematic at all seven corners (doc/sampler.rst, blocks/sampler/README.rst). Its layout comes next.
 
 ## Commands
 
