@@ -13,35 +13,12 @@ from spurtile import netlist
 from spurtile.sizing import spice
 
 from conftest import ROOT
+from deck_reading import broken_grids, covered, grids, number, source
 
 DECK = ROOT / "benches" / "sampler" / "th.sp"
 STRESS = ROOT / "benches" / "sampler" / "stress.sp"
 PAIRS = ROOT / "benches" / "sampler" / "stress_pairs.py"
 NETLIST = ROOT / "build" / "spice" / "sampler.spice"
-UNITS = {"n": 1e-9, "u": 1e-6, "p": 1e-12, "": 1.0}
-
-
-def number(text):
-    found = re.fullmatch(r"([-+0-9.eE]+)([npu]?)", text)
-    if not found:
-        raise ValueError(f"not a number: {text}")
-    return float(found.group(1)) * UNITS[found.group(2)]
-
-
-def source(deck, name):
-    """The joined text of one source line, continuations included."""
-    lines, found = deck.splitlines(), []
-    for index, line in enumerate(lines):
-        if line.split() and line.split()[0].lower() == name.lower():
-            found.append(line)
-            for extra in lines[index + 1:]:
-                if not extra.startswith("+"):
-                    break
-                found.append(extra[1:])
-            break
-    if not found:
-        raise ValueError(f"the deck has no source {name}")
-    return " ".join(found)
 
 
 def stimulus(deck):
@@ -118,19 +95,6 @@ AFTER = {"track edge": 30e-9, "hold edge": 15e-9, "track jump": 15e-9, "hold jum
 SPACING = 20e-12
 
 
-def grids(deck):
-    """The breakpoint grids of a deck as (start, stop, spacing), in seconds."""
-    found = []
-    for line in deck.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("vgrid"):
-            continue
-        values = [number(value) for value in re.search(r"pulse\((.*)\)", line).group(1).split()]
-        delay, rise, fall, width, period, count = values[2:8]
-        found.append((delay, delay + count * period, max(rise, fall, width, period - rise - fall - width)))
-    return found
-
-
 def events(deck):
     """Every event that the stress run must resolve, as (kind, start, end), up to the run's stop."""
     points, clock = stimulus(deck)
@@ -155,8 +119,7 @@ def uncovered(deck):
     missing = []
     for kind, start, end in found:
         want = (start - BEFORE, min(end + AFTER[kind], stop))
-        if not any(first <= want[0] + 1e-15 and last >= want[1] - 1e-15 and spacing <= SPACING + 1e-18
-                   for first, last, spacing in windows):
+        if not covered(windows, *want, SPACING):
             missing.append((kind, start))
     return missing
 
@@ -187,19 +150,13 @@ def test_stress_run_covers_every_jump_and_edge():
     assert seen == {("track", True), ("track", False), ("hold", True), ("hold", False)}
 
 
-def test_a_gap_in_the_grid_is_seen():
-    deck = STRESS.read_text()
-    first = next(line for line in deck.splitlines() if line.lower().startswith("vgrid"))
-    assert uncovered(deck.replace(first + "\n", "")) != []
-    values = re.search(r"pulse\((.*)\)", first).group(1).split()
-    # one pulse fewer: the window ends one period short
-    shorter = " ".join(values[:7] + [str(int(values[7]) - 1)])
-    assert uncovered(deck.replace(first, first.replace(" ".join(values), shorter))) != []
-    # a grid 1 ps wider than the most spacing
-    wider = " ".join(values[:3] + [f"{(number(value) + (1e-12 if index < 3 else 4e-12)) * 1e12:g}p"
-                                   for index, value in enumerate(values[3:7])] + values[7:])
-    assert max(spacing for _, _, spacing in grids(deck.replace(first, first.replace(" ".join(values), wider)))) > SPACING
-    assert uncovered(deck.replace(first, first.replace(" ".join(values), wider))) != []
+@pytest.mark.parametrize("change", ["drop", "short", "wide"])
+def test_a_gap_in_the_grid_is_seen(change):
+    # a grid 1 ps wider than the most spacing, one pulse short, or gone
+    changed = broken_grids(STRESS.read_text(), 1e-12)[change]
+    if change == "wide":
+        assert max(step for _, _, step in grids(changed)) > SPACING
+    assert uncovered(changed) != []
 
 
 def test_a_second_transient_fails():
