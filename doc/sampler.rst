@@ -28,13 +28,22 @@ body effect, from about 180 ohm at 0.4 V to 200 ohm at 0.9 V at the slow hot cor
 
 Three things keep the devices within 1.32 V. First, the gate's pull-down stack (MCAS on VDD over
 MOFF) ends on BOTTOM instead of VSS, so at the hold edge the gate falls to a bottom plate that is
-still near VIN, and the cascode never sees more than VDD. Second, the boost ramps up over one to two
-nanoseconds through the weak long device MIN, and the hold node follows the gate, which matters at a
-track edge after VIN moved by 0.5 V during hold. Third, once the boost has ramped, the complementary
-pair MPASSN and MPASSP ties BOTTOM to VIN through RPASS, so the gate follows an input that steps
-during track. RPASS and a capacitor CBOT on BOTTOM make the gate follow such a step later than the input
-and sooner than the hold node, which lags the input through the switch. Without them the gate ran
-1.32 V above the hold node at the slow hot corner on a 1 ns step from 0.4 V to 0.9 V.
+still near VIN, and the cascode never sees more than VDD. Second, at the track edge MWIDE holds
+BOTTOM at VSS for a first delay while the gate, at about 1.1 V, lets the hold node move towards the
+new input. One gate delay after MWIDE lets go, the complementary pair MPASSN and MPASSP ties BOTTOM
+to VIN through RPASS, and RPASS with a capacitor CBOT on BOTTOM lifts the bottom plate and the gate
+over about half a nanosecond. The hold node follows the gate, which matters at a track edge after
+VIN moved by 0.5 V during hold. Third, the same path makes the gate follow an input that steps
+during track, later than the input and sooner than the hold node, which lags the input through the
+switch. Without RPASS and CBOT the gate ran 1.32 V above the hold node at the slow hot corner on a
+1 ns step from 0.4 V to 0.9 V.
+
+The pair used to wait for a second delay. For 3.9 ns (ff_cold) to 8.5 ns (ss_hot) of every track
+phase the bottom plate then hung on the weak long device MIN alone, which lifted it and boosted the
+gate but could not pull it down with a falling input. A fall that started in the last nanoseconds
+of that window put 1.378 V from GATE to VIN at ss_hot. The pair is now enabled by NOR(CLKB, CLKBD),
+the same delayed clock that releases MWIDE, so the gap is the NOR's own delay (0.10 to 0.23 ns) at
+every corner, and the bottom plate has not left VSS before the strong path holds it.
 
 The half-size dummy MSD, with both sides on VHOLD, turns on from the twice-delayed inverted clock
 after the switch has turned off, and takes back part of the charge that MS leaves on the hold node.
@@ -61,23 +70,32 @@ transient runs the ten samples with steps of at most 1 ns.
 Stress bench
 ------------
 
-``benches/sampler/stress.sp`` runs th's circuit, clock and input over the first 2.15 us for the
-device stress. That span holds the track edge after the rise of VIN in the first hold, the two
-steps within track, the track edge after the fall in hold, and the track edge after the rise in
-hold at 1.8 us, the first rise between two real samples. The step is at most 1 ns. Grids of
-breakpoints every 20 ps keep it within 11 ps from 1 ns before each edge of CLK and each jump of VIN
-to 30 ns after a track edge, 15 ns after a hold edge or a step in track, and 5 ns after a jump in
-hold. At ss_hot EN rises about 17 ns after the track edge, and the delayed clocks settle within
-10 ns of the hold edge. The stress probes cover every net pair across a gate-source, gate-drain or
+``benches/sampler/stress.sp`` runs th's circuit and clock for the device stress. Up to the hold edge
+at 2.6 us it takes th's input, which holds the track edge after the rise of VIN in the first hold,
+the two steps within track, the track edge after the fall in hold, and the track edge after the
+rise in hold at 1.8 us, the first rise between two real samples. It then runs 32 more periods of
+the same clock with one full-scale step (0.5 V in 1 ns) each in track. The first 16 fall from 0.9 V
+to 0.4 V, starting 0, 2, 4 and so on up to 30 ns after CLK starts to rise, and the next 16 rise
+from 0.4 V to 0.9 V at the same delays. Each of these periods also takes the opposite step near its
+hold edge, starting from 3 ns before to 2 ns after CLK starts to fall, at most 0.25 ns apart
+within 1 ns of the edge, where the worst case lies. One jump in hold joins the falls to the rises,
+and the run ends at 34.6 us. ``benches/sampler/stress_sweep.py`` writes this input into the deck
+from th's input, together with the sweep's grids and the stop of the transient.
+
+The step is at most 10 ns. Grids of breakpoints put a time point every 20 ps in th's part and every
+250 ps in the sweep, from 1 ns before each edge of CLK and each jump of VIN to 30 ns after a track
+edge, 15 ns after a hold edge or a step in track, and 5 ns after a jump in hold. EN rises 4.3 ns
+(ff_cold) to 8.9 ns (ss_hot) after CLK crosses half of VDD, and the delayed clocks settle within 10
+ns of the hold edge. The stress probes cover every net pair across a gate-source, gate-drain or
 drain-source of a device of the sampler, and that list is written into the deck by
 ``benches/sampler/stress_pairs.py`` from build/spice/sampler.spice. The bench prints each pair's
 peak, stress_v as the largest, and a line that names its pair.
 
-The grid was compared once outside CI with finer ones, on the decks that ``signoff sim`` wrote for
-the netlists of commit 6b2b8d6 (the sampler's schematic and the op-amp extracted with capacitance
-only), with only the grid changed and every probed net written out. The peaks are sharp: on the
-hold edge at ss_cold ENB dips to -53 mV, below half that for 28 ps, and then rises by 1.1 V in
-about 60 ps, so a peak is read between two time points.
+The grid of th's part was compared once outside CI with finer ones, on the decks that ``signoff
+sim`` wrote for the netlists of commit 6b2b8d6 (the sampler's schematic and the op-amp extracted
+with capacitance only), with only the grid changed and every probed net written out. The peaks are
+sharp: on the hold edge at ss_cold ENB dips to -53 mV, below half that for 28 ps, and then rises by
+1.1 V in about 60 ps, so a peak is read between two time points.
 
 .. list-table::
    :header-rows: 1

@@ -28,6 +28,29 @@ def source(deck, name):
     return " ".join(found)
 
 
+def stimulus(deck):
+    """The input's corners and the clock's track phases, in seconds."""
+    text = source(deck, "Vin")
+    inside = re.search(r"pwl\((.*)\)", text).group(1).split()
+    points = [(number(inside[index]), number(inside[index + 1])) for index in range(0, len(inside), 2)]
+    clock = re.search(r"pulse\((.*)\)", source(deck, "Vclk")).group(1).split()
+    delay, rise, fall, width, period = (number(value) for value in (clock[2], clock[3], clock[4], clock[5], clock[6]))
+    return points, (delay, rise, fall, width, period)
+
+
+def jumps(points, clock):
+    """Every input change as (kind, start, from, to, edge), where kind tells the phase it falls in."""
+    delay, rise, fall, width, period = clock
+    found = []
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if before == after:
+            continue
+        phase = (start - delay) % period
+        kind = "track" if rise <= phase and phase + (end - start) <= rise + width else "hold"
+        found.append((kind, start, before, after, end - start))
+    return found
+
+
 def grids(deck):
     """The breakpoint grids of a deck (sources named Vgrid*) as (start, stop, spacing), in seconds."""
     found = []
@@ -47,9 +70,11 @@ def covered(windows, start, stop, spacing):
                for first, last, step in windows)
 
 
-def broken_grids(deck, wider):
-    """The deck with its first grid dropped, one pulse short, and with each pulse corner `wider` later."""
-    first = next(line for line in deck.splitlines() if line.lower().startswith("vgrid"))
+def broken_grids(deck, wider, name=None):
+    """The deck with one grid (the source `name`, or else the first) dropped, one pulse short, and with
+    each pulse corner `wider` later."""
+    first = next(line for line in deck.splitlines() if line.split() and line.lower().startswith("vgrid")
+                 and (name is None or line.split()[0] == name))
     values = re.search(r"pulse\((.*)\)", first).group(1).split()
     shorter = values[:7] + [str(int(values[7]) - 1)]
     # the rise, width and fall each longer by `wider`, and the period by four times that, so that the

@@ -39,9 +39,9 @@ CIRCUIT = {
     "MDLY2N": ("CLKBDD", "SLOW2", "VSS", "VSS"),
     "MDLY2P": ("CLKBDD", "SLOW2", "VDD", "VDD"),
     "MNOR1N": ("EN", "CLKB", "VSS", "VSS"),
-    "MNOR2N": ("EN", "CLKBDD", "VSS", "VSS"),
+    "MNOR2N": ("EN", "CLKBD", "VSS", "VSS"),
     "MNOR1P": ("NORM", "CLKB", "VDD", "VDD"),
-    "MNOR2P": ("EN", "CLKBDD", "NORM", "VDD"),
+    "MNOR2P": ("EN", "CLKBD", "NORM", "VDD"),
     "MENBN": ("ENB", "EN", "VSS", "VSS"),
     "MENBP": ("ENB", "EN", "VDD", "VDD"),
 }

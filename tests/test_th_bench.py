@@ -13,35 +13,12 @@ from spurtile import netlist
 from spurtile.sizing import spice
 
 from conftest import ROOT
-from deck_reading import broken_grids, covered, grids, number, source
+from deck_reading import broken_grids, covered, grids, jumps, number, source, stimulus
 
 DECK = ROOT / "benches" / "sampler" / "th.sp"
 STRESS = ROOT / "benches" / "sampler" / "stress.sp"
 PAIRS = ROOT / "benches" / "sampler" / "stress_pairs.py"
 NETLIST = ROOT / "build" / "spice" / "sampler.spice"
-
-
-def stimulus(deck):
-    """The input's corners and the clock's track phases, in seconds."""
-    text = source(deck, "Vin")
-    inside = re.search(r"pwl\((.*)\)", text).group(1).split()
-    points = [(number(inside[index]), number(inside[index + 1])) for index in range(0, len(inside), 2)]
-    clock = re.search(r"pulse\((.*)\)", source(deck, "Vclk")).group(1).split()
-    delay, rise, fall, width, period = (number(value) for value in (clock[2], clock[3], clock[4], clock[5], clock[6]))
-    return points, (delay, rise, fall, width, period)
-
-
-def jumps(points, clock):
-    """Every input change as (kind, start, from, to, edge), where kind tells the phase it falls in."""
-    delay, rise, fall, width, period = clock
-    found = []
-    for (start, before), (end, after) in zip(points, points[1:]):
-        if before == after:
-            continue
-        phase = (start - delay) % period
-        kind = "track" if rise <= phase and phase + (end - start) <= rise + width else "hold"
-        found.append((kind, start, before, after, end - start))
-    return found
 
 
 def four_jumps(deck):
@@ -84,15 +61,18 @@ def test_a_missing_jump_is_seen():
     assert ("hold", (0.9, 0.4)) not in four_jumps(kept)
 
 
-# the circuit and stimulus lines that the stress bench shares with th
-SHARED = ("Vdd", "Ibias", "Cload", "Xdut", "Xbuffer", "Vclk", "Vin")
+# the circuit and clock lines that the stress bench shares with th; tests/test_stress_sweep.py
+# compares the input up to the start of the sweep
+SHARED = ("Vdd", "Ibias", "Cload", "Xdut", "Xbuffer", "Vclk")
 # a grid window around each event of the stress run: from 1 ns before it starts to these times after
 # it ends. At ss_hot EN rises about 17 ns after the track edge, and the delayed clocks settle within
 # 10 ns of the hold edge; a jump in hold moves no gate until the next track edge.
 BEFORE = 1e-9
 AFTER = {"track edge": 30e-9, "hold edge": 15e-9, "track jump": 15e-9, "hold jump": 5e-9}
-# the most spacing of a grid's time points
+# the most spacing of a grid's time points, in th's part and in the sweep from its third hold edge on
 SPACING = 20e-12
+SWEEP_FROM = 2.6e-6
+SWEEP_SPACING = 250e-12
 
 
 def events(deck):
@@ -119,12 +99,12 @@ def uncovered(deck):
     missing = []
     for kind, start, end in found:
         want = (start - BEFORE, min(end + AFTER[kind], stop))
-        if not covered(windows, *want, SPACING):
+        if not covered(windows, *want, SPACING if start < SWEEP_FROM else SWEEP_SPACING):
             missing.append((kind, start))
     return missing
 
 
-def test_stress_bench_runs_the_circuit_and_stimulus_of_th():
+def test_stress_bench_runs_the_circuit_and_clock_of_th():
     th, stress = DECK.read_text(), STRESS.read_text()
     for name in SHARED:
         assert source(stress, name) == source(th, name)
@@ -150,12 +130,13 @@ def test_stress_run_covers_every_jump_and_edge():
     assert seen == {("track", True), ("track", False), ("hold", True), ("hold", False)}
 
 
+@pytest.mark.parametrize("name, spacing", [("Vgrid1", SPACING), ("Vgridsweep1", SWEEP_SPACING)])
 @pytest.mark.parametrize("change", ["drop", "short", "wide"])
-def test_a_gap_in_the_grid_is_seen(change):
-    # a grid 1 ps wider than the most spacing, one pulse short, or gone
-    changed = broken_grids(STRESS.read_text(), 1e-12)[change]
+def test_a_gap_in_the_grid_is_seen(change, name, spacing):
+    # the first grid of th's part or of the sweep 1 ps wider than the most spacing, one pulse short, or gone
+    changed = broken_grids(STRESS.read_text(), 1e-12, name)[change]
     if change == "wide":
-        assert max(step for _, _, step in grids(changed)) > SPACING
+        assert max(step for _, _, step in grids(changed)) > spacing
     assert uncovered(changed) != []
 
 

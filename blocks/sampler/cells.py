@@ -118,14 +118,14 @@ def logic_n(sizing=None):
                  "C": Device("MDLY2N", drain="CLKBDD", gate="SLOW2", source="VSS"),
                  "E": Device("MENBN", drain="ENB", gate="EN", source="VSS"),
                  "F": Device("MNOR1N", drain="EN", gate="CLKB", source="VSS"),
-                 "G": Device("MNOR2N", drain="EN", gate="CLKBDD", source="VSS")})
+                 "G": Device("MNOR2N", drain="EN", gate="CLKBD", source="VSS")})
 
 
 def logic_p(sizing=None):
     """The logic PMOS devices with the cascode lift and the PMOS half of the strong bottom-plate path.
 
-    In the NOR, the device on CLKB sits at VDD and the one on the slow CLKBDD at the output. The
-    other order leaves the inner node floating above VDD once CLKBDD has risen."""
+    In the NOR, the device on CLKB sits at VDD and the one on the delayed CLKBD at the output. The
+    other order leaves the inner node floating above VDD once CLKBD has risen."""
     sizing = sizing or read_sizing()
     size = sizing["logic_p"]
     row = DUMMY + "ABCEFL" + DUMMY + "G" + DUMMY + "T" * size["pass_units"] + DUMMY
@@ -137,7 +137,7 @@ def logic_p(sizing=None):
                  "E": Device("MENBP", drain="ENB", gate="EN", source="VDD"),
                  "F": Device("MNOR1P", drain="NORM", gate="CLKB", source="VDD"),
                  "L": Device("MLIFT", drain="CASC", gate="CLKB", source="VDD"),
-                 "G": Device("MNOR2P", drain="EN", gate="CLKBDD", source="NORM"),
+                 "G": Device("MNOR2P", drain="EN", gate="CLKBD", source="NORM"),
                  "T": Device("MPASSP", drain="VIN", gate="ENB", source="PASS")})
 
 

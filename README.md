@@ -35,6 +35,7 @@ schematic at all seven corners (doc/sampler.rst, blocks/sampler/README.rst). Its
 | `make check-sizing` | reads build/spice/opamp.spice and checks the offset rule (W/L)6/(W/L)3 = 2(W/L)7/(W/L)5 within one M6 unit, and that M3, M4 and M6 share their length and inversion level |
 | `make sizing` | reruns the op-amp sizing into build/sizing/opamp.toml (about two minutes) and the sampler sizing into build/sizing/sampler.toml (about ten seconds on four cores); `make` never does, and a test compares each rerun with its committed file |
 | `python3 benches/sampler/stress_pairs.py build/spice/sampler.spice benches/sampler/stress.sp` | rewrites the probes of the stress bench from the sampler's netlist; `--check` only tells whether they are current, and a test runs that |
+| `python3 benches/sampler/stress_sweep.py benches/sampler/th.sp benches/sampler/stress.sp` | rewrites the stress bench's input (th's input, then one period per full-scale step swept across early track and the hold edge), its sweep grids and the stop of its transient; `--check` only tells whether they are current, and a test runs that |
 | `python3 doc/sampler_figures.py --commit REV` | writes the figure tables of doc/sampler.rst from build/signoff/sampler, the run of `signoff run signoff/sampler.toml` at that commit |
 | `make characterise` | refits the ACM table of the kit's lv devices, rppd and cap_cmim into build/sizing/devices.toml |
 | `python3 -m spurtile.lef GDS CELL --out LEF --ports NAME:DIRECTION:USE ...` | writes a LEF abstract of a cell; `make` writes build/lef/opamp.lef, and lef/opamp.lef is its committed copy, which signoff compares with the one built |
