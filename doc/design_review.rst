@@ -138,7 +138,7 @@ A later review of the plan found two more cases, both in the sampler.
      - The plan sets no order for the nine held levels of th, and a rising staircase of 62.5 mV steps keeps the switch's gate-to-VHOLD voltage near 1.16 V, so device_stress passes. When VIN moves from 0.4 V to 0.9 V during hold, the gate heads for 2.0 V at the next CLK rise while VHOLD is still near 0.4 V. A gate edge of 0.2 to 0.3 ns beats the 0.5 ns (250 ohm, 2 pF) that VHOLD needs to rise the 0.28 V that would keep the difference under 1.32 V, so up to 1.6 V appears at every such sample.
      - medium
      - The nine levels of th are ordered so that 0.4 V to 0.9 V and 0.9 V to 0.4 V come in consecutive samples, with VIN changing during hold. stress_v is taken over those track edges with a time step that resolves the gate rise.
-     - benches/sampler/th.sp holds 0.9 V, 0.4 V and 0.9 V in its first three samples, with VIN changing during hold, and tests/test_th_bench.py::test_deck_holds_all_four_jumps fails unless both jumps in hold and both steps in track are there. benches/sampler/stress.sp runs the same circuit and stimulus over the first 2.15 us, which hold a rise in hold from the hold node's initial 0.4 V, both steps in track, the fall in hold and a rise in hold between two real samples, and spec:device_stress holds on the schematic at all seven corners (doc/sampler.rst).
+     - benches/sampler/th.sp holds 0.9 V, 0.4 V and 0.9 V in its first three samples, with VIN changing during hold, and tests/test_th_bench.py::test_deck_holds_all_four_jumps fails unless both jumps in hold and both steps in track are there. benches/sampler/stress.sp runs the same circuit, clock and input up to 2.6 us, which hold a rise in hold from the hold node's initial 0.4 V, both steps in track, the fall in hold and a rise in hold between two real samples, and spec:device_stress holds on the schematic at all seven corners (doc/sampler.rst).
    * - 2
      - In the boost PMOS array every dummy had its gate and outer diffusion on VDD and its inner diffusion on the neighbouring source, which is the boost capacitor's top plate. In track with VIN = 0.9 V the plate should sit near 2.0 V, so the dummy sees 0.8 V of source-gate voltage and pulls the plate down to about 1.6 V, leaving the switch about 0.7 V of gate drive instead of 1.1 V. Layout and netlist agree, so LVS does not see it.
      - medium
@@ -168,7 +168,7 @@ on the schematic, found five more cases.
    * - 14
      - high
      - Stress needs a fine step (the peak moved 25 mV between 50 ps and 10 ps), and th with the op-amp at 10 ps for the whole run would take about 15 core-minutes a corner, which breaks the CI budget.
-     - th runs its ten samples at a coarse step. The stress bench runs the first 2.15 us with steps of at most 1 ns, and grids of breakpoints every 20 ps from 1 ns before each clock edge and each jump of VIN to 30 ns after a track edge, 15 ns after a hold edge or a step in track and 5 ns after a jump in hold. It is a bench of its own, so the hold_leak fault, judged on droop, reruns only th. Finer grids were run once outside CI at ss_cold and ss_hot.
+     - th runs its ten samples at a coarse step. The stress bench runs th's input up to 2.6 us and then the swept steps of case 18, with steps of at most 10 ns and grids of breakpoints every 20 ps in th's part and every 250 ps in the sweep, from 1 ns before each clock edge and each jump of VIN to 30 ns after a track edge, 15 ns after a hold edge or a step in track and 5 ns after a jump in hold. It is a bench of its own, so the hold_leak fault, judged on droop, reruns only th. Finer grids were run once outside CI at ss_cold and ss_hot, and for the sweep at ss_hot.
      - tests/test_th_bench.py::test_stress_run_covers_every_jump_and_edge, and the CI time that each issue reports. The finer grids are given in doc/sampler.rst.
    * - 15
      - medium
@@ -186,3 +186,23 @@ on the schematic, found five more cases.
      - The sampler's rows are measured with the op-amp in the loop, so the op-amp's error is inside every figure of th.
      - spec:linearity and spec:gain_error on the schematic of the sampler with the extracted op-amp at all seven corners (doc/sampler.rst). The compact op-amp must meet them as well when it buffers the sampler.
 
+
+Later cases
+-----------
+
+Input steps at other moments than th's found one more case on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 32 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 18
+     - high
+     - th steps the input 100 ns into track, long after the bottom plate has settled. EN waited for the second delay, so for 3.9 ns (ff_cold) to 8.5 ns (ss_hot) after MWIDE let go the bottom plate hung on MIN alone, which boosts the gate fully but cannot pull the plate down with the input. A 0.5 V fall in 1 ns starting 12 to 16 ns into track put 1.375 V from GATE to VIN at ss_hot and 1.331 V at tt_hot, across MS and MIN (the stress bench of 46c11d6 on the netlist of 82b0f3c, doc/sampler.rst).
+     - EN = NOR(CLKB, CLKBD), so the strong bottom-plate path closes one gate delay (0.10 to 0.23 ns) after MWIDE lets go, at every corner. The stress bench runs 32 more periods of the same clock, with full-scale falls and rises every 2 ns from 0 to 30 ns into track and the opposite steps from 3 ns before to 2 ns after the hold edge.
+     - tests/test_stress_sweep.py, which reads the steps back from the deck's input, and spec:device_stress on the schematic at all seven corners in the signoff run at 46c11d6 (doc/sampler.rst). The worst case of the sweep is now a fall that starts 0.125 ns after CLK starts to fall, 1.289 V from GATE to VIN at ss_hot.

@@ -5,8 +5,8 @@ The sampler is a bootstrapped NMOS sampling switch with its hold capacitor, for 
 inputs at 1 MS/s on IHP SG13G2 lv devices. It tracks while CLK is high and holds while CLK is low.
 The op-amp, as a unity-gain follower, buffers the hold node. Every device is a 1.2 V device, and the
 circuit keeps every gate-source, gate-drain and drain-source voltage within 1.32 V, the clock edges
-and input steps included. The top cell is not laid out yet, so every figure below is taken on the
-sampler's schematic with the op-amp extracted (capacitance only).
+included, for input steps that take at least 1 ns for 0.5 V. The top cell is not laid out yet, so
+every figure below is taken on the sampler's schematic with the op-amp extracted (capacitance only).
 
 ======  =========  ==========================================
 Port    Direction  Meaning
@@ -41,7 +41,7 @@ switch. Without RPASS and CBOT the gate ran 1.32 V above the hold node at the sl
 The pair used to wait for a second delay. For 3.9 ns (ff_cold) to 8.5 ns (ss_hot) of every track
 phase the bottom plate then hung on the weak long device MIN alone, which lifted it and boosted the
 gate but could not pull it down with a falling input. A fall that started in the last nanoseconds
-of that window put 1.378 V from GATE to VIN at ss_hot. The pair is now enabled by NOR(CLKB, CLKBD),
+of that window put 1.375 V from GATE to VIN at ss_hot. The pair is now enabled by NOR(CLKB, CLKBD),
 the same delayed clock that releases MWIDE, so the gap is the NOR's own delay (0.10 to 0.23 ns) at
 every corner, and the bottom plate has not left VSS before the strong path holds it.
 
@@ -128,12 +128,50 @@ largest pair is ENB to VDD, an undershoot of ENB on the hold edge at 1.6 us, wit
 earlier bench's fine run stopped at 1.15 us, so it saw only the hold edge at 0.6 us with VIN at
 0.9 V, where the same pair reads 1.2414 V with the 5 ps grid.
 
+That comparison was made before EN moved to CLKBD and before the sweep. The sweep's spacing was
+compared once outside CI at ss_hot on the netlists of commit 46c11d6, with the bench's deck and only
+the sweep's grid changed. Each run shared 8 cores with six others, so the times compare with each
+other only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep grid
+     - stress_v (V)
+     - Worst fall in track, GATE to VIN (V)
+     - Time (s)
+   * - 20 ps
+     - 1.2874
+     - 1.2458
+     - 710
+   * - 50 ps
+     - 1.2876
+     - 1.2459
+     - 373
+   * - 100 ps
+     - 1.2879
+     - 1.2461
+     - 253
+   * - 250 ps, the bench's
+     - 1.2892
+     - 1.2466
+     - 173
+   * - none
+     - 1.3017
+     - 1.2515
+     - 113
+
+Against the 20 ps grid, the largest pair of every swept period read 0.5 to 12 mV high with the
+bench's 250 ps grid and never low, and GATE to VIN within 3 mV. With every grid the largest pair is
+GATE to VIN on a fall that starts 0.125 ns after CLK starts to fall, and without one on the fall
+that starts with CLK.
+
 Figures
 -------
 
 .. figures: written by doc/sampler_figures.py from a signoff run; do not edit
 
-Figures of ``signoff run signoff/sampler.toml`` at commit 3bf4201.
+Figures of ``signoff run signoff/sampler.toml`` at commit 46c11d6.
 
 .. list-table::
    :header-rows: 1
@@ -151,41 +189,41 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 3bf4201.
    * - linearity (mV)
      - at most 2
      - schematic
-     - 0.2621
-     - 0.2203
-     - 0.3095
-     - 0.3912
-     - 0.4106
-     - 0.1218
-     - 0.2129
+     - 0.2616
+     - 0.2198
+     - 0.3109
+     - 0.3926
+     - 0.4108
+     - 0.1215
+     - 0.221
    * - gain_error (%)
      - -0.5 to 0.5
      - schematic
-     - -0.1116
-     - -0.141
-     - -0.06212
-     - -0.06562
-     - 0.01892
+     - -0.1106
+     - -0.1413
+     - -0.06234
+     - -0.06532
+     - 0.01888
      - -0.213
-     - -0.141
+     - -0.1404
    * - droop (mV)
      - at most 1
      - schematic
-     - 0.1218
+     - 0.1217
      - 0.05138
-     - 0.2921
-     - 0.06779
-     - 0.3409
+     - 0.2917
+     - 0.06767
+     - 0.3405
      - 0.06378
-     - 0.2292
+     - 0.2291
    * - device_stress (V)
      - at most 1.32
      - schematic
      - 1.236
-     - 1.236
-     - 1.24
-     - 1.251
-     - 1.247
+     - 1.238
+     - 1.257
+     - 1.257
+     - 1.289
      - 1.237
      - 1.242
    * - on_resistance (ohm)
@@ -207,17 +245,17 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 3bf4201.
      - 17.09
      - 12.31
      - 14.54
-     - 11.07
+     - 11.06
    * - pedestal (stretch) (mV)
      - at most 1
      - schematic
-     - 1.079
-     - 1.196
-     - 0.9399
-     - 1.051
-     - 0.7978
-     - 1.375
-     - 1.108
+     - 1.076
+     - 1.195
+     - 0.9394
+     - 1.05
+     - 0.7953
+     - 1.372
+     - 1.105
 
 .. list-table::
    :header-rows: 1
@@ -228,23 +266,23 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 3bf4201.
      - Devices
    * - tt
      - BOTTOM to CLKBD
-     - 1.2361
+     - 1.2364
      - MWIDE gate-source
    * - tt_cold
-     - BOTTOM to CLK
-     - 1.2361
-     - MKICK gate-source
+     - BOTTOM to CASC
+     - 1.2382
+     - MOFF drain-source
    * - tt_hot
-     - BOTTOM to CLKBD
-     - 1.2404
-     - MWIDE gate-source
+     - GATE to VIN
+     - 1.2571
+     - MS gate-drain, MIN gate-drain
    * - ss_cold
-     - ENB to VDD
-     - 1.2515
-     - MENBP drain-source
+     - GATE to VIN
+     - 1.2566
+     - MS gate-drain, MIN gate-drain
    * - ss_hot
      - GATE to VIN
-     - 1.2467
+     - 1.2892
      - MS gate-drain, MIN gate-drain
    * - ff_cold
      - BOTTOM to CLKBD
@@ -261,10 +299,78 @@ Every binding row holds on the schematic at all seven corners. The rows stand op
 list only because the sampler is not laid out yet, and signoff judges a row on the extracted
 netlists of both cells.
 
-The largest device voltage is 1.251 V at ss_cold, 69 mV inside the limit, where ENB undershoots
-VSS on the hold edge at 1.6 us (MENBP drain-source). At ss_hot it lies between GATE and VIN (MS and
-MIN), and at the other corners between the bottom plate and a clock net, about 36 to 42 mV past the
-1.2 V swing. The stress bench's grid against finer ones is given above.
+The largest device voltage is 1.289 V at ss_hot, 31 mV inside the limit, from GATE to VIN (MS and
+MIN gate-drain) on a full-scale fall that starts 0.125 ns after CLK starts to fall. There the gate
+is still high while the input has already moved. GATE to VIN is also the largest pair at tt_hot and
+ss_cold, on the fall that starts with CLK, and at the other corners it lies between the bottom
+plate and a clock net, 36 to 42 mV past the 1.2 V swing. The stress bench's grid against finer
+ones is given above.
+
+Input steps against the clock
+-----------------------------
+
+The sweep of the stress bench was run once more outside CI, on the deck that ``signoff sim`` writes
+at commit 46c11d6 with the peak of every probed pair taken over each track window (99 to 150 ns into
+a period) and each hold window (596 to 620 ns). The table gives the largest pair over the falls in
+track, the rises in track, and the steps near the hold edge, for the circuit of commit 82b0f3c, in
+which EN waited for CLKBDD, and for the circuit since 46c11d6. The track windows also hold the
+track edge and its clock-net peaks. GATE to VIN alone now reaches 1.155 V (ff_cold) to 1.247 V
+(ss_hot) on the falls in track, most on a late fall, which meets a gate that is boosted in full. Every
+delay of EN in this datasheet is a crossing of half of VDD, read outside CI from runs with th's
+circuit and clock and a 0.2 ns maximum step, on both netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Falls in track, 82b0f3c (V)
+     - Falls in track (V)
+     - Rises in track (V)
+     - Steps at the hold edge (V)
+   * - tt
+     - 1.3008
+     - 1.2356
+     - 1.2344
+     - 1.2274
+   * - tt_cold
+     - 1.2653
+     - 1.2381
+     - 1.2382
+     - 1.2293
+   * - tt_hot
+     - 1.3312
+     - 1.2392
+     - 1.2391
+     - 1.2571
+   * - ss_cold
+     - 1.3065
+     - 1.2447
+     - 1.2465
+     - 1.2566
+   * - ss_hot
+     - 1.3746
+     - 1.2522
+     - 1.2518
+     - 1.2892
+   * - ff_cold
+     - 1.2342
+     - 1.2347
+     - 1.2348
+     - 1.2247
+   * - ff_hot
+     - 1.2959
+     - 1.2365
+     - 1.2380
+     - 1.2265
+
+The circuit stays within 1.32 V for full-scale steps with 1 ns edges (0.5 V/ns) at every time that
+the sweep tried. A few faster edges were run once outside CI at ss_hot, with a 0.1 ns maximum step
+and no grid. Falls that start 0 to 0.25 ns after CLK starts to fall reached 1.324 V with 0.75 ns
+edges, 1.338 V with 0.5 ns and 1.395 V with 0.25 ns, and a fall 14 ns into track reached 1.281,
+1.332 and 1.397 V. In track the gate follows the input through RPASS and CBOT, and at the hold edge
+it falls through MCAS and MOFF, so an input that moves faster than either leaves it behind. The
+sampler therefore needs an input that takes at least 1 ns for a 0.5 V step. A 1 MS/s signal needs
+far less, since a full-scale sine at the 500 kHz Nyquist frequency slews at 0.8 V/us.
 
 The pedestal misses its 1 mV stretch row at five corners, by up to 0.37 mV at ff_cold. The hold
 capacitor is sized for the gain error, and the sizing's charge estimate puts 1 mV at about 2.1 pF,
