@@ -69,9 +69,10 @@ SHARED = ("Vdd", "Ibias", "Cload", "Xdut", "Xbuffer", "Vclk")
 # 10 ns of the hold edge; a jump in hold moves no gate until the next track edge.
 BEFORE = 1e-9
 AFTER = {"track edge": 30e-9, "hold edge": 15e-9, "track jump": 15e-9, "hold jump": 5e-9}
-# the most spacing of a grid's time points, in th's part and in the sweep from its third hold edge on
+# the most spacing of a grid's time points, in th's part and in the sweep, which starts with th's third
+# hold edge at 2.6 us (taken from 2.59 us, so that rounding cannot put that edge into th's part)
 SPACING = 20e-12
-SWEEP_FROM = 2.6e-6
+SWEEP_FROM = 2.59e-6
 SWEEP_SPACING = 250e-12
 
 

@@ -89,12 +89,30 @@ def probes(text):
     return lines + ['echo "stress_v = $&stress_v"', 'echo "largest pair: $largest"', END]
 
 
-def replace(deck, lines):
+def replace(deck, lines, begin=BEGIN, end=END):
+    """The deck with the lines between its begin and end markers replaced, markers included."""
     text = deck.splitlines()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise StressError("the deck must hold one generated part between its begin and end lines")
-    start, stop = text.index(BEGIN), text.index(END)
+    start, stop = text.index(begin), text.index(end)
     return "\n".join(text[:start] + lines + text[stop + 1:]) + "\n"
+
+
+def update(path, make, check, prog, stale):
+    """Write make(deck) over the deck at path, or with check only tell whether it is current."""
+    try:
+        deck = path.read_text()
+        written = make(deck)
+    except (OSError, StressError) as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 1
+    if check:
+        if written != deck:
+            print(f"{prog}: {path} {stale}", file=sys.stderr)
+            return 1
+        return 0
+    path.write_text(written)
+    return 0
 
 
 def main(argv=None):
@@ -103,19 +121,8 @@ def main(argv=None):
     parser.add_argument("deck", type=Path)
     parser.add_argument("--check", action="store_true", help="fail unless the deck is current")
     args = parser.parse_args(argv)
-    try:
-        deck = args.deck.read_text()
-        written = replace(deck, probes(args.netlist.read_text()))
-    except (OSError, StressError) as error:
-        print(f"stress_pairs: {error}", file=sys.stderr)
-        return 1
-    if args.check:
-        if written != deck:
-            print(f"stress_pairs: {args.deck} does not probe the pairs of {args.netlist}", file=sys.stderr)
-            return 1
-        return 0
-    args.deck.write_text(written)
-    return 0
+    return update(args.deck, lambda deck: replace(deck, probes(args.netlist.read_text())), args.check,
+                  "stress_pairs", f"does not probe the pairs of {args.netlist}")
 
 
 if __name__ == "__main__":
