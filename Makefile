@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BLOCKS := opamp
 CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
-SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py
+SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py tests/cases/routes.py
 
 .PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs picture \
 	mc datasheet check-datasheet check-rings check-patterns probe-sizings
@@ -66,7 +66,8 @@ pending:
 probe:
 	$(PYTHON) -m tools.probe_arrays --count 60 --seed 1 --out build/probe
 
-# the op-amp floorplan on 100 random sizings, each matched in the kit's KLayout deck; a score, not a gate
+# the op-amp floorplan on 100 random sizings, each matched in the kit's KLayout LVS deck, and signoff's DRC
+# (the kit's KLayout DRC deck) on every drawn one; a score, not a gate
 probe-sizings:
 	$(PYTHON) -m tools.probe_sizings --count 100 --seed 1 --workers 4 --out build/probe_sizings
 

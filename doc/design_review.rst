@@ -190,7 +190,7 @@ on the schematic, found five more cases.
 Later cases
 -----------
 
-Input steps at other moments than th's found one more case on the schematic.
+Input steps at other moments than th's found one more case on the schematic, and random op-amp sizings one more in the floorplan.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +206,8 @@ Input steps at other moments than th's found one more case on the schematic.
      - th steps the input 100 ns into track, long after the bottom plate has settled. EN waited for the second delay, so for 3.9 ns (ff_cold) to 8.5 ns (ss_hot) after MWIDE let go the bottom plate hung on MIN alone, which boosts the gate fully but cannot pull the plate down with the input. A 0.5 V fall in 1 ns starting 12 to 16 ns into track put 1.375 V from GATE to VIN at ss_hot and 1.331 V at tt_hot, across MS and MIN (the stress bench of 46c11d6 on the netlist of 82b0f3c, doc/sampler.rst).
      - EN = NOR(CLKB, CLKBD), so the strong bottom-plate path closes one gate delay (0.10 to 0.23 ns) after MWIDE lets go, at every corner. The stress bench runs 32 more periods of the same clock, with full-scale falls and rises every 2 ns from 0 to 30 ns into track and the opposite steps from 3 ns before to 2 ns after the hold edge.
      - tests/test_stress_sweep.py, which reads the steps back from the deck's input, and spec:device_stress on the schematic at all seven corners in the signoff run at 46c11d6 (doc/sampler.rst). The worst case of the sweep is now a fall that starts 0.125 ns after CLK starts to fall, 1.289 V from GATE to VIN at ss_hot.
+   * - 19
+     - medium
+     - The sizing now called opamp_v7, one of 15 random sizings tried outside make probe-sizings, was accepted by the floorplan and failed V3.b in signoff's DRC at (76.142, 17.215) um, while LVS was clean. M6's OUT riser and Cc's OUT wire stood 0.265 um apart on the OUT track, and the track put a Via3 on each, 0.075 um apart against 0.22 um. The router's own check judged metal spacing only, and make probe-sizings ran the kit's LVS deck only. The committed op-amp and the six earlier variants held no such pair: their layouts are the same before and after the fix.
+     - A Metal4 track puts one Via3 on risers of one net closer than the Via3 pitch (0.41 um), and the Metal3 join across the track carries the others. The router's check remembers every cut of its stacks, as drawn on the 5 nm grid, and refuses cuts of any nets closer than V1.b, Vn.b, TV1.b or TV2.b, or overlapping, with a ValueError that names the layer and the place in the cell's coordinates. make probe-sizings runs signoff's DRC on every drawn sizing.
+     - The sizing as opamp_v7 and the routed cell close_taps in signoff/arrays.toml (DRC, LVS, extraction), the via_per_tap fault, which puts a Via3 on every tap again and must fail DRC of close_taps, and tests/test_route.py, which holds two cuts at exactly the kit's spacing and 5 nm closer on each cut layer and finds the old track refused on opamp_v7 at the kit's place.

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from spurtile import tech
 from spurtile.connectivity import Nets
-from spurtile.layout import nm
+from spurtile.layout import nm, snap
 
 WIRE = nm(tech.BUS)
 
@@ -22,8 +22,12 @@ PAD = {tech.METAL1: WIRE, tech.METAL2: WIRE, tech.METAL3: WIRE, tech.METAL4: WIR
 SPACE = {tech.METAL1: nm(tech.M1_E), tech.METAL2: nm(tech.MN_E), tech.METAL3: nm(tech.MN_E),
          tech.METAL4: nm(tech.MN_E), tech.METAL5: nm(tech.MN_E), tech.TOPMETAL1: nm(tech.TM1_B),
          tech.TOPMETAL2: nm(tech.TM2_B)}
+# least space between two cuts on one layer, of one net or of two: V1.b, Vn.b, TV1.b and TV2.b
+CUT_SPACE = {tech.VIA1: nm(tech.V1_B), tech.VIA2: nm(tech.VN_B), tech.VIA3: nm(tech.VN_B),
+             tech.VIA4: nm(tech.VN_B), tech.TOPVIA1: nm(tech.TV1_B), tech.TOPVIA2: nm(tech.TV2_B)}
 NAMES = {tech.METAL1: "Metal1", tech.METAL2: "Metal2", tech.METAL3: "Metal3", tech.METAL4: "Metal4",
-         tech.METAL5: "Metal5", tech.TOPMETAL1: "TopMetal1", tech.TOPMETAL2: "TopMetal2"}
+         tech.METAL5: "Metal5", tech.TOPMETAL1: "TopMetal1", tech.TOPMETAL2: "TopMetal2", tech.VIA1: "Via1",
+         tech.VIA2: "Via2", tech.VIA3: "Via3", tech.VIA4: "Via4", tech.TOPVIA1: "TopVia1", tech.TOPVIA2: "TopVia2"}
 
 
 @dataclass
@@ -91,16 +95,19 @@ class Router:
         self.shapes = []
 
     def _box(self, layer, left, bottom, right, top, net):
+        """Draw a box and remember it as the canvas draws it, on the grid, so the check sees what is written."""
         self.canvas.box(layer, left, bottom, right, top)
         if net:
-            self.shapes.append((layer, db.Box(left, bottom, right, top), net))
+            self.shapes.append((layer, db.Box(*(snap(value) for value in (left, bottom, right, top))), net))
 
     def clashes(self):
         """(layer, net, other net, place, gap in nm) wherever the remembered shapes of one net stand closer
-        than the layer's spacing to each other without joining, or those of two nets come that close."""
+        than the layer's spacing to each other without joining, or those of two nets come that close. On
+        a cut layer every cut keeps the cut spacing from every other, and cuts that overlap without being
+        one cut come back with a gap of 0."""
         found = []
         for layer in dict.fromkeys(layer for layer, _, _ in self.shapes):
-            space = SPACE[layer]
+            space = CUT_SPACE[layer] if layer in CUT_SPACE else SPACE[layer]
             nets = {}
             for other_layer, box, net in self.shapes:
                 if other_layer == layer:
@@ -109,6 +116,12 @@ class Router:
                 shapes.merge()
                 for pair in shapes.space_check(space).each():
                     found.append((layer, net, net, pair.bbox(), pair.distance()))
+                if layer in CUT_SPACE:
+                    size = CUT_SIZE[layer]
+                    for polygon in shapes.each():
+                        box = polygon.bbox()
+                        if not polygon.is_box() or box.width() != size or box.height() != size:
+                            found.append((layer, net, net, box, 0))
             names = list(nets)
             for index, net in enumerate(names):
                 for other in names[index + 1:]:
@@ -119,14 +132,24 @@ class Router:
                         found.append((layer, net, other, pair.bbox(), pair.distance()))
         return found
 
-    def verify(self, name):
-        """Raise a ValueError where the remembered wires clash, or where the cell's wiring joins two labels."""
+    def verify(self, name, origin=db.Point(0, 0)):
+        """Raise a ValueError where the remembered wires or cuts clash, or where the cell's wiring joins two
+        labels. Places are given from `origin`, the point that becomes the cell's own origin."""
+        def place(point):
+            return f"({(point.x - origin.x) / 1000:g}, {(point.y - origin.y) / 1000:g}) um"
         for layer, net, other, box, distance in self.clashes():
-            raise ValueError(f"{name}: the floorplan brings {net} and {other} within {distance / 1000:g} um on "
-                             f"{NAMES[layer]} near ({box.center().x / 1000:g}, {box.center().y / 1000:g}) um")
+            where = f"on {NAMES[layer]} near {place(box.center())}"
+            space = (CUT_SPACE[layer] if layer in CUT_SPACE else SPACE[layer]) / 1000
+            if layer in CUT_SPACE and distance == 0:
+                raise ValueError(f"{name}: the floorplan draws cuts of {net} and {other} that overlap {where}")
+            if net == other:
+                raise ValueError(f"{name}: the floorplan leaves {distance / 1000:g} um between two shapes of {net} "
+                                 f"{where}, where the kit asks for {space:g} um")
+            raise ValueError(f"{name}: the floorplan brings {net} and {other} within {distance / 1000:g} um {where}"
+                             + (f", where the kit asks for {space:g} um" if distance else ""))
         for shorted in Nets(self.canvas.layout, self.canvas.cell).shorts():
             raise ValueError(f"{name}: the floorplan joins " + " and ".join(
-                f"{net} (labelled at {point.x / 1000:g}, {point.y / 1000:g} um)" for net, point in shorted))
+                f"{net} (labelled at {place(point)})" for net, point in shorted))
 
     def place(self, name, drawn, left, bottom, nets=None):
         """Place a drawn array with its bounding box's lower-left corner at (left, bottom). `nets` maps
@@ -160,26 +183,31 @@ class Router:
         return x
 
     def track(self, y, taps, net=None):
-        """A Metal4 track at height `y` across every Metal3 riser in `taps`, with a via onto each."""
+        """A Metal4 track at height `y` across every Metal3 riser in `taps`, with a via onto each. Risers
+        whose Via3 cuts would stand closer than the cut spacing share the cut of the leftmost."""
         self.wire(tech.METAL4, (min(taps), y), (max(taps), y), net=net)
-        for x in taps:
-            self.stack(x, y, tech.METAL3, tech.METAL4, net)
-
-        # risers closer than the spacing are joined across the track, which leaves no narrow gap
         ordered = sorted(taps)
+        pitch = CUT_SIZE[tech.VIA3] + CUT_SPACE[tech.VIA3]
+        for index, x in enumerate(ordered):
+            if index == 0 or x - ordered[index - 1] >= pitch:
+                self.stack(x, y, tech.METAL3, tech.METAL4, net)
+
+        # risers closer than the spacing are joined across the track, which leaves no narrow gap; this
+        # join is what carries a riser whose cut was left out, since the cut pitch is under the join's reach
         for left, right in zip(ordered, ordered[1:]):
             if 0 < right - left < WIRE + SPACE[tech.METAL3]:
                 self._box(tech.METAL3, left, y - WIRE // 2, right, y + WIRE // 2, net)
 
     def stack(self, x, y, lower, upper, net=None):
-        """Cuts from metal `lower` up to metal `upper` at (x, y), with a pad on every metal between."""
+        """Cuts from metal `lower` up to metal `upper` at (x, y), with a pad on every metal between. The cut
+        spacing holds between cuts of any nets, so the check remembers the cuts of a stack given no net too."""
         first, last = tech.METALS.index(lower), tech.METALS.index(upper)
         if first >= last:
             raise ValueError(f"a via stack runs upwards, not from {lower} to {upper}")
         for index in range(first, last):
             cut = tech.CUTS[index]
             half = CUT_SIZE[cut] // 2
-            self.canvas.box(cut, x - half, y - half, x + half, y + half)
+            self._box(cut, x - half, y - half, x + half, y + half, net or "no net")
             for metal in (tech.METALS[index], tech.METALS[index + 1]):
                 pad = PAD[metal] // 2
                 self._box(metal, x - pad, y - pad, x + pad, y + pad, net)

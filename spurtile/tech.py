@@ -96,10 +96,12 @@ M1_E = 0.22           # space beside lines wider than 0.3 um, run above 1 um
 
 # Via1 and Metal2 to Metal5
 V1_A = 0.19
+V1_B = 0.22           # space
 V1_B1 = 0.29          # space inside arrays, used everywhere
 V1_C = 0.01
 V1_C1 = 0.05
 VN_A = 0.19           # Via2 to Via4
+VN_B = 0.22
 MN_A = 0.20
 MN_B = 0.21
 MN_C = 0.005

@@ -63,3 +63,30 @@ def test_refused_sizing_is_scored_with_its_reason(tmp_path, monkeypatch):
         raise ValueError("no room")
     monkeypatch.setattr(probe_sizings.floorplan, "draw", refuse)
     assert probe_sizings.try_one(3, tmp_path) == (3, "refused", "no room")
+
+
+def write_report(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    return path
+
+
+def test_drc_failures_of_the_sizings_are_named_by_cell(tmp_path):
+    import json
+    from tools import probe_sizings
+    items = [{"name": "probe_004/V3.b", "status": "fail", "text": "1 of V3.b at (76.142, 17.215)"},
+             {"name": "probe_009/M1.b", "status": "pass", "text": ""}]
+    path = write_report(tmp_path, json.dumps({"checks": {"drc": {"status": "fail", "items": items}}}))
+    failed = probe_sizings.read_drc(path, ["probe_004", "probe_009"])
+    assert failed == {"probe_004": ["drc: probe_004/V3.b: 1 of V3.b at (76.142, 17.215)"]}
+
+
+@pytest.mark.parametrize("text", [None, "{not json", '{"checks": {"lvs": {"status": "pass", "items": []}}}',
+                                  '{"checks": {"drc": {"status": "pass", "items": '
+                                  '[{"name": "probe_004", "status": "pass", "text": ""}]}}}'])
+def test_missing_or_garbled_drc_report_fails(tmp_path, text):
+    # the last report judges probe_004 but leaves out probe_009
+    from tools import probe_sizings
+    path = tmp_path / "report.json" if text is None else write_report(tmp_path, text)
+    with pytest.raises(RuntimeError):
+        probe_sizings.read_drc(path, ["probe_004", "probe_009"])

@@ -116,10 +116,10 @@ def kit_match(array, folder):
         return f"deck: {error}"
 
 
-def failures(report):
-    """Failed DRC and LVS items of a signoff report, by cell; a check that did not run is an error."""
+def failures(report, checks=("drc", "lvs")):
+    """Failed items of `checks` in a signoff report, by cell; a check that did not run is an error."""
     failed = {}
-    for name in ("drc", "lvs"):
+    for name in checks:
         check = report["checks"].get(name)
         if check is None:
             raise ValueError(f"the signoff report holds no {name} check")

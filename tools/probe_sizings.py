@@ -1,17 +1,25 @@
-"""Draw the op-amp on random sizings and match each in the kit's KLayout LVS deck.
+"""Draw the op-amp on random sizings, match each in the kit's KLayout LVS deck, and run signoff's DRC,
+which is the kit's KLayout DRC deck, on every drawn one.
 
 The result is a score for the floorplan, never a gate. A sizing that fails is copied into
 tests/cases/opamp_variants.py once its cause is known."""
 
 import argparse
 import copy
+import json
+import os
 import random
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from blocks.opamp import cells, floorplan
 from spurtile import kitlvs, layout, netlist, tech
+from tools.probe_arrays import failures
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "probe_sizings"
 
 
 def grid(value):
@@ -49,12 +57,45 @@ def try_one(seed, folder):
     run.mkdir(parents=True, exist_ok=True)
     gds, cdl = run / f"{name}.gds", run / f"{name}.cdl"
     layout.write_gds(drawing, cell, str(gds))
+    netlist.write(block, run / f"{name}.spice")
     cdl.write_text(kitlvs.purged(netlist.text(block, "cdl")))
     try:
         matched = kitlvs.run(gds, name, run / "lvs", cdl).matched
     except kitlvs.DeckError as error:
         return seed, "deck", str(error)
     return seed, "match" if matched else "MISMATCH", ""
+
+
+def drc(folder, names):
+    """Failed DRC items by cell, from `signoff run --only drc` on the drawn sizings in `folder`."""
+    relative = os.path.relpath(folder, ROOT)
+    config = Path(folder) / f"{CONFIG}.toml"
+    cells_list = ", ".join(f'"{name}"' for name in names)
+    config.write_text(f'kind = "analog"\nkit = "{tech.KIT}"\n[library]\ncells = [{cells_list}]\n'
+                      f'layout = "{relative}/{{cell}}/{{cell}}.gds"\nschematic = "{relative}/{{cell}}/{{cell}}.spice"\n')
+    report = ROOT / "build" / "signoff" / CONFIG / "report.json"
+    report.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "run", os.path.relpath(config, ROOT), "--only", "drc"], cwd=ROOT,
+                          capture_output=True, text=True)
+    (Path(folder) / "signoff.out").write_text(done.stdout + done.stderr)
+    return read_drc(report, names)
+
+
+def read_drc(report, names):
+    """Failed DRC items by cell from a signoff report; a missing or unreadable report, or one that leaves
+    out a cell of `names`, is an error."""
+    if not Path(report).is_file():
+        raise RuntimeError(f"signoff wrote no report at {report}, so the DRC of the sizings is unknown")
+    try:
+        read = json.loads(Path(report).read_text())
+        judged = {item["name"].split("/")[0] for item in read["checks"]["drc"]["items"]}
+        failed = failures(read, ("drc",))
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RuntimeError(f"cannot read signoff's report {report}: {error!r}") from error
+    missing = sorted(set(names) - judged)
+    if missing:
+        raise RuntimeError(f"signoff's DRC report {report} holds no item of {', '.join(missing)}")
+    return failed
 
 
 def main(argv=None):
@@ -65,14 +106,24 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     options = parser.parse_args(argv)
     seeds = range(options.seed, options.seed + options.count)
-    tally = {}
+    folder = options.out.resolve()
+    tally, drawn = {}, []
     with ProcessPoolExecutor(options.workers) as pool:
-        for seed, verdict, reason in pool.map(try_one, seeds, [options.out.resolve()] * len(seeds)):
+        for seed, verdict, reason in pool.map(try_one, seeds, [folder] * len(seeds)):
             tally[verdict] = tally.get(verdict, 0) + 1
+            if verdict != "refused":
+                drawn.append(f"probe_{seed:03d}")
             if verdict != "match":
                 print(f"seed {seed}: {verdict} {reason}")
-    print(f"probe-sizings seeds {seeds[0]} to {seeds[-1]}: " + ", ".join(f"{count} {verdict}" for verdict, count in
-                                                                          sorted(tally.items())))
+
+    # signoff places every drawn sizing in one layout and runs the kit's DRC decks over it, one thread a deck
+    failed = drc(folder, drawn) if drawn else {}
+    for name, problems in sorted(failed.items()):
+        for problem in problems:
+            print(f"seed {int(name.removeprefix('probe_'))}: {problem}")
+    tally["DRC fail"] = len(failed)
+    print(f"probe-sizings seeds {seeds[0]} to {seeds[-1]}: {len(drawn)} drawn; " + ", ".join(
+        f"{count} {verdict}" for verdict, count in sorted(tally.items())))
     return 0
 
 

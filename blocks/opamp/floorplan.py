@@ -136,12 +136,11 @@ def draw(layout, block):
     router.label(tech.METAL4, "TAIL", sum(tail_taps) // 2, tail_track)
     router.label(tech.TOPMETAL2, "NC", (nc_x + cc.box.left) // 2, nc_y, nm(tech.TM2_A))
 
-    # two nets too close on one metal, or joined anywhere, refuse the sizing before any file is written
-    router.verify(block.name)
-
-    # the outer ring's lower-left corner becomes the origin
-    canvas.merge()
+    # two nets too close on one metal, cuts too close on one cut layer, or nets joined anywhere refuse the
+    # sizing before any file is written; the outer ring's lower-left corner becomes the origin
     corner = canvas.bbox().p1
+    router.verify(block.name, corner)
+    canvas.merge()
     canvas.cell.transform(db.Trans(-corner.x, -corner.y))
 
     # the transform leaves the instance tree unsorted, and a Region read from the cell needs it sorted

@@ -34,6 +34,11 @@ CHANGES = {
                  "m6": {"units": 5, "finger": 7.98, "length": 2.23},
                  "bias": {"tail_units": 2, "sink_units": 4, "finger": 8.11, "length": 8.415},
                  "rc": {"segments": 4, "width": 2.87, "length": 9.875}, "cc": {"plates": 21, "side": 3.01}},
+    # one of 15 random sizings, whose two Metal3 risers of one net 0.265 um apart once took a Via3 each
+    # from one Metal4 track, 0.075 um apart against the kit's 0.22 um
+    "opamp_v7": {"m6": {"units": 2, "finger": 8.615, "length": 0.89},
+                 "bias": {"tail_units": 6, "sink_units": 6, "finger": 0.62, "length": 4.295},
+                 "rc": {"segments": 5, "width": 1.85, "length": 3.585}},
 }
 
 

@@ -1,0 +1,139 @@
+# The route helper's cuts: the check of cut spacing, and tracks that share one cut between close risers.
+
+import klayout.db as db
+import pytest
+
+from blocks.opamp import floorplan
+from spurtile import build, layout, tech
+from spurtile.layout import Canvas
+from spurtile.route import CUT_SIZE, CUT_SPACE, SPACE, WIRE, Router
+
+variants = build.load("tests/cases/opamp_variants.py")
+routes = build.load("tests/cases/routes.py")
+
+KIT_SPACE = {tech.VIA1: 220, tech.VIA2: 220, tech.VIA3: 220, tech.VIA4: 220, tech.TOPVIA1: 420, tech.TOPVIA2: 1060}
+
+
+def router():
+    return Router(Canvas(layout.new_layout(), "t"))
+
+
+def on(layer, found):
+    return [clash for clash in found if clash[0] == layer]
+
+
+def test_cut_spacing_is_the_kits():
+    # V1.b, Vn.b, TV1.b and TV2.b of the kit's rule deck, in nm
+    assert CUT_SPACE == KIT_SPACE
+
+
+@pytest.mark.parametrize("closer, clash", [(0, False), (5, True)])
+@pytest.mark.parametrize("index", range(len(tech.CUTS)))
+def test_two_cuts_of_one_net_at_the_spacing_and_just_inside(index, closer, clash):
+    cut = tech.CUTS[index]
+    pitch = CUT_SIZE[cut] + KIT_SPACE[cut] - closer
+    routed = router()
+    for x in (0, pitch):
+        routed.stack(x, 0, tech.METALS[index], tech.METALS[index + 1], "OUT")
+    found = on(cut, routed.clashes())
+    assert bool(found) is clash
+    if clash:
+        assert found[0][1:3] == ("OUT", "OUT") and found[0][4] == pytest.approx(KIT_SPACE[cut] - closer)
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_cuts_of_two_nets_too_close_name_both(order):
+    routed = router()
+    stacks = [(0, "OUT"), (CUT_SIZE[tech.VIA3] + 200, "TAIL")]
+    for x, net in (stacks if order == "first" else stacks[::-1]):
+        routed.stack(x, 0, tech.METAL3, tech.METAL4, net)
+    found = on(tech.VIA3, routed.clashes())
+    assert len(found) == 1 and {found[0][1], found[0][2]} == {"OUT", "TAIL"} and found[0][4] == pytest.approx(200)
+
+
+def test_overlapping_cuts_of_one_net_are_refused():
+    routed = router()
+    routed.stack(0, 0, tech.METAL3, tech.METAL4, "OUT")
+    routed.stack(100, 0, tech.METAL3, tech.METAL4, "OUT")
+    assert on(tech.VIA3, routed.clashes())[0][4] == 0
+    with pytest.raises(ValueError, match="cuts of OUT and OUT that overlap on Via3"):
+        routed.verify("t")
+
+
+def test_one_stack_drawn_twice_is_one_cut():
+    routed = router()
+    for _ in range(2):
+        routed.stack(0, 0, tech.METAL3, tech.METAL4, "OUT")
+    assert routed.clashes() == []
+
+
+def test_shape_on_a_layer_without_a_spacing_fails():
+    routed = router()
+    routed._box(tech.GATPOLY, 0, 0, 100, 100, "G")
+    with pytest.raises(KeyError):
+        routed.clashes()
+
+
+def cuts_on_track(taps):
+    routed = router()
+    for x in taps:
+        routed.wire(tech.METAL3, (x, -5000), (x, 0), net="OUT")
+    routed.track(0, list(taps), "OUT")
+    cuts = routed.canvas.region(tech.VIA3)
+    return routed, sorted(box.bbox().center().x for box in cuts.each())
+
+
+@pytest.mark.parametrize("taps, centres", [
+    ((0, 265), [0]),                       # opamp_v7's OUT risers
+    ((265, 0), [0]),
+    ((0, 405), [0]),                       # one grid step under the pitch
+    ((0, 410), [0, 410]),                  # exactly the pitch: two cuts 0.22 um apart
+    ((0, 405, 810), [0]),                  # a chain under the pitch shares one cut
+    ((710, 0, 300), [0, 710]),
+])
+def test_track_shares_a_cut_between_risers_under_the_via3_pitch(taps, centres):
+    routed, found = cuts_on_track(taps)
+    assert found == centres
+    assert routed.clashes() == []
+
+    # every riser reaches a cut on one piece of Metal3
+    metal3 = routed.canvas.region(tech.METAL3)
+    metal3.merge()
+    for x in taps:
+        piece = metal3.interacting(db.Region(db.Box(x - 1, -5000, x + 1, -4999)))
+        assert piece.count() == 1 and not (routed.canvas.region(tech.VIA3) & piece).is_empty()
+
+
+def test_cut_pitch_lies_inside_the_metal3_join():
+    # a riser whose cut is left out is carried by the track's Metal3 join, so the join must reach that far
+    assert CUT_SIZE[tech.VIA3] + CUT_SPACE[tech.VIA3] < WIRE + SPACE[tech.METAL3]
+
+
+def test_via_on_every_tap_is_refused_at_the_kits_place(monkeypatch):
+    # the track before the merge, on opamp_v7: the kit's deck put this V3.b at (76.142, 17.215) um
+    def every_tap(self, y, taps, net=None):
+        self.wire(tech.METAL4, (min(taps), y), (max(taps), y), net=net)
+        for x in taps:
+            self.stack(x, y, tech.METAL3, tech.METAL4, net)
+    monkeypatch.setattr(Router, "track", every_tap)
+    block = variants.BLOCKS["opamp_v7"][0]()
+    with pytest.raises(ValueError, match=r"opamp_v7: .* 0\.075 um between two shapes of OUT on Via3 near "
+                                         r"\(76\.142, 17\.215\) um, where the kit asks for 0\.22 um"):
+        floorplan.draw(layout.new_layout(), block)
+
+
+def test_close_taps_draws_the_cuts_of_its_table():
+    drawing = layout.new_layout()
+    cell = routes.draw(drawing, routes.close_taps())
+    cuts = db.Region(cell.begin_shapes_rec(drawing.layer(*tech.VIA3)))
+    assert cuts.count() == 4
+    centres = sorted(box.bbox().center().x for box in cuts.each())
+    assert centres[2] - centres[1] == 410
+
+
+def test_cuts_of_a_stack_given_no_net_are_checked():
+    routed = router()
+    routed.stack(0, 0, tech.METAL3, tech.METAL4)
+    routed.stack(CUT_SIZE[tech.VIA3] + 215, 0, tech.METAL3, tech.METAL4, "OUT")
+    found = on(tech.VIA3, routed.clashes())
+    assert len(found) == 1 and {found[0][1], found[0][2]} == {"no net", "OUT"}

@@ -41,7 +41,7 @@ schematic at all seven corners (doc/sampler.rst, blocks/sampler/README.rst). Its
 | `python3 -m spurtile.lef GDS CELL --out LEF --ports NAME:DIRECTION:USE ...` | writes a LEF abstract of a cell; `make` writes build/lef/opamp.lef, and lef/opamp.lef is its committed copy, which signoff compares with the one built |
 | `python3 -m tools.start_point` | runs the loop testbench on the op-amp with the course notes' start point for Cc and Rc, for the sizing report |
 | `make probe` | draws 60 random array descriptions (seed 1: MOS, rppd and cap_cmim) and runs them through signoff's DRC and LVS, the kit's KLayout LVS, `make check-patterns` and `make check-rings`; it prints a score and gates nothing |
-| `make probe-sizings` | draws the op-amp on 100 random sizings (seed 1) and matches each in the kit's KLayout LVS deck; it prints a score and gates nothing |
+| `make probe-sizings` | draws the op-amp on 100 random sizings (seed 1), matches each in the kit's KLayout LVS deck and runs signoff's DRC on every drawn one; it prints a score and gates nothing |
 
 ## Tools
 
@@ -110,34 +110,46 @@ plates reach already. Cc is still taller than the pair beside it in the committe
 against 23.4 um for two rows of 8 um plates), and a single row of sixteen plates, the only
 arrangement that would be shorter, would make the cell about 40 percent wider.
 
-tests/cases/opamp_variants.py draws the same floorplan on six other sizings, and signoff/arrays.toml
+tests/cases/opamp_variants.py draws the same floorplan on seven other sizings, and signoff/arrays.toml
 holds them to DRC, LVS and extraction. The first three have three pair rows and a longer Rc, a
 one-row pair with a single minimum Rc segment, and minimum lengths with a bias row narrower than the
 arrays above it. The other three came from random sizings. The fourth, with 19 plates and a long bias
 row, once shorted OUT to IBIAS, because M6's OUT riser ran on down through the bias mirror onto its
 IBIAS riser. The fifth needs TAIL below OUT in the channel, and the sixth drew a false short in the
-floorplan's own net check until every layer went into it as convex pieces.
+floorplan's own net check until every layer went into it as convex pieces. The seventh drew two Via3
+cuts 0.075 um apart, where M6's OUT riser and Cc's OUT wire stand 0.265 um apart on one Metal4 track.
 
-Before it returns, the floorplan checks its own wires. Wires of two nets that touch or come within the
-wide-line spacing of their metal, and wires of one net that come that close without joining, refuse
-the sizing with a ValueError that names the nets and the place. So does any pair of labels that its
-wiring joins, traced through diffusion, poly and every metal. It also refuses a sizing where a riser
-finds no room beside an array's trunks, where the N1 and N2 tracks would run into the VDD stacks, or
-where neither order of the channel tracks is clear. `make probe-sizings` (seeds 1 to 100) drew 91
-sizings that match in the kit's KLayout LVS deck and refused 9, five for the pair's LU.b reach and four
-for the VDD stacks.
+Before it returns, the floorplan checks its own wires and cuts, as the canvas draws them on the 5 nm
+grid. Wires of two nets that touch or come within the wide-line spacing of their metal, wires of one
+net that come that close without joining, and cuts of any nets that stand closer than the kit's cut
+spacing (V1.b, Vn.b, TV1.b, TV2.b) or overlap refuse the sizing with a ValueError that names the nets,
+the layer and the place in the cell's own coordinates. So does any pair of labels that its wiring
+joins, traced through diffusion, poly and every metal. It also refuses a sizing where a riser finds no
+room beside an array's trunks, where the N1 and N2 tracks would run into the VDD stacks, or where
+neither order of the channel tracks is clear. Where risers of one net meet a Metal4 track closer than
+the Via3 pitch (0.19 um cut and 0.22 um space), the track puts one cut on the leftmost, and the Metal3
+join across the track carries the others. Only the router's own wires and stacks are in this check:
+the cuts inside a placed array are not, and signoff's DRC judges those.
 
 ## Regression set
 
 signoff/arrays.toml holds sixteen small arrays described in tests/cases/arrays.py, built by `make`
-beside the blocks, and the six op-amp variants. Six of them once failed DRC or LVS in a random probe: a dummy between units of one
+beside the blocks, the seven op-amp variants and one routed cell. Six of the arrays once failed DRC or LVS in a random probe: a dummy between units of one
 source, rows of unequal width, PMOS rows without a dummy on a declared dummy net, and cap_cmim plates
 1.14 um wide. Six cover minimum sizes, two rows, a dummy in mid-row and a PMOS on a declared well, and
 four are rppd and cap_cmim arrays at minimum size and in two rows, with two interleaved devices,
 dummies on a declared net and, for the capacitors, one device's top plate on the other's bottom plate.
-The configuration runs DRC, LVS and extraction on all sixteen and a small bench
+The configuration runs DRC, LVS and extraction on every cell and a small bench
 (benches/arrays/ratio.sp) that checks the unit ratios of two of them after extraction. Two faults put the
 old bugs back, and both must fail LVS.
+
+The routed cell, close_taps in tests/cases/routes.py, is one NMOS array whose three drain nets each take
+a Metal4 track with two or three Metal3 taps: 0, 0.405 and 0.81 um from the riser (one cut), 0 and
+0.41 um (two cuts 0.22 um apart, exactly Vn.b), and 0 and 0.265 um, as on opamp_v7 (one cut). A third
+fault, via_per_tap, puts a Via3 on every tap again and keeps the cuts out of the router's own check, and
+DRC of close_taps must fail. Drawn with the track as it was before opamp_v7, close_taps failed V3.b in
+signoff's DRC three times, at both steps of the 0.405 um chain and at the 0.265 um pair, and not at
+the 0.41 um pair.
 
 The kit's KLayout deck purges a MOS device whose four terminals share one net (an edge dummy on the
 rail), and a resistor or capacitor whose two terminals do, so a schematic compared with it goes through
@@ -162,7 +174,7 @@ substrate, because the strap down to the bias ring missed a bias row narrower th
 it, and the floorplan now straps Rc up to the outer ring in that case.
 
 `make check-patterns` draws every pattern of tests/cases/patterns/patterns.py (the op-amp's arrays,
-the sixteen regression arrays and the arrays of the six variants) into one GDS, which the kit's
+the sixteen regression arrays and the arrays of the seven variants) into one GDS, which the kit's
 KLayout deck extracts once, without simplification and with the position of every device. For each
 pattern, the netlister's CDL and the extraction must hold the same devices, counted per gate finger
 (a two-finger unit is two fingers) and again after parallel devices are merged on both sides by one
