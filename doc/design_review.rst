@@ -210,4 +210,4 @@ Input steps at other moments than th's found one more case on the schematic, and
      - medium
      - The sizing now called opamp_v7, one of 15 random sizings tried outside make probe-sizings, was accepted by the floorplan and failed V3.b in signoff's DRC at (76.142, 17.215) um, while LVS was clean. M6's OUT riser and Cc's OUT wire stood 0.265 um apart on the OUT track, and the track put a Via3 on each, 0.075 um apart against 0.22 um. The router's own check judged metal spacing only, and make probe-sizings ran the kit's LVS deck only. The committed op-amp and the six earlier variants held no such pair: their layouts are the same before and after the fix.
      - A Metal4 track puts one Via3 on risers of one net closer than the Via3 pitch (0.41 um), and the Metal3 join across the track carries the others. The router's check remembers every cut of its stacks, as drawn on the 5 nm grid, and refuses cuts of any nets closer than V1.b, Vn.b, TV1.b or TV2.b, or overlapping, with a ValueError that names the layer and the place in the cell's coordinates. make probe-sizings runs signoff's DRC on every drawn sizing.
-     - The sizing as opamp_v7 and the routed cell close_taps in signoff/arrays.toml (DRC, LVS, extraction), the via_per_tap fault, which puts a Via3 on every tap again and must fail DRC of close_taps, and tests/test_route.py, which holds two cuts at exactly the kit's spacing and 5 nm closer on each cut layer and finds the old track refused on opamp_v7 at the kit's place.
+     - The sizing as opamp_v7, two more that the probe of make probe-sizings found at seeds 157 and 163 when run on a copy with the via_per_tap fault (taps 0.115 and 0.4 um apart, whose cuts overlapped or stood 0.21 um apart) as opamp_v8 and opamp_v9, and the routed cell close_taps, all in signoff/arrays.toml (DRC, LVS, extraction), the via_per_tap fault, which puts a Via3 on every tap again and must fail DRC of close_taps, and tests/test_route.py, which holds two cuts at exactly the kit's spacing and 5 nm closer on each cut layer and finds the old track refused on opamp_v7, opamp_v8 and opamp_v9 at the places where the kit's deck flagged them.

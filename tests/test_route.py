@@ -109,16 +109,21 @@ def test_cut_pitch_lies_inside_the_metal3_join():
     assert CUT_SIZE[tech.VIA3] + CUT_SPACE[tech.VIA3] < WIRE + SPACE[tech.METAL3]
 
 
-def test_via_on_every_tap_is_refused_at_the_kits_place(monkeypatch):
-    # the track before the merge, on opamp_v7: the kit's deck put this V3.b at (76.142, 17.215) um
+# the track before the merge: the kit's deck put V3.b on opamp_v7 and opamp_v9, and V3.a on opamp_v8, at these places
+@pytest.mark.parametrize("name, message", [
+    ("opamp_v7", r"leaves 0\.075 um between two shapes of OUT on Via3 near \(76\.142, 17\.215\) um, "
+                 r"where the kit asks for 0\.22 um"),
+    ("opamp_v8", r"draws cuts of OUT and OUT that overlap on Via3 near \(59\.537, 37\.905\) um"),
+    ("opamp_v9", r"leaves 0\.21 um between two shapes of OUT on Via3 near \(116\.46, 21\.725\) um"),
+])
+def test_via_on_every_tap_is_refused_at_the_kits_place(monkeypatch, name, message):
     def every_tap(self, y, taps, net=None):
         self.wire(tech.METAL4, (min(taps), y), (max(taps), y), net=net)
         for x in taps:
             self.stack(x, y, tech.METAL3, tech.METAL4, net)
     monkeypatch.setattr(Router, "track", every_tap)
-    block = variants.BLOCKS["opamp_v7"][0]()
-    with pytest.raises(ValueError, match=r"opamp_v7: .* 0\.075 um between two shapes of OUT on Via3 near "
-                                         r"\(76\.142, 17\.215\) um, where the kit asks for 0\.22 um"):
+    block = variants.BLOCKS[name][0]()
+    with pytest.raises(ValueError, match=f"{name}: the floorplan {message}"):
         floorplan.draw(layout.new_layout(), block)
 
 

@@ -39,6 +39,19 @@ CHANGES = {
     "opamp_v7": {"m6": {"units": 2, "finger": 8.615, "length": 0.89},
                  "bias": {"tail_units": 6, "sink_units": 6, "finger": 0.62, "length": 4.295},
                  "rc": {"segments": 5, "width": 1.85, "length": 3.585}},
+    # probe-sizings seeds 157 and 163, which drew the same fault on the OUT track before it was mended:
+    # M6's OUT riser 0.115 um from Cc's OUT wire, whose two cuts overlapped (V3.a), and the sink's
+    # riser 0.4 um from Cc's, whose cuts stood 0.21 um apart (V3.b)
+    "opamp_v8": {"pair": {"units": 8, "finger": 2.635, "length": 0.29},
+                 "load": {"units": 4, "finger": 5.01, "length": 2.475},
+                 "m6": {"units": 2, "finger": 3.985, "length": 2.245},
+                 "bias": {"tail_units": 2, "sink_units": 2, "finger": 10.965, "length": 7.255},
+                 "rc": {"segments": 4, "width": 1.515, "length": 9.54}, "cc": {"plates": 36, "side": 2.305}},
+    "opamp_v9": {"pair": {"units": 8, "finger": 9.125, "length": 1.835},
+                 "load": {"finger": 7.37, "length": 1.175},
+                 "m6": {"units": 3, "finger": 3.25, "length": 1.88},
+                 "bias": {"tail_units": 2, "sink_units": 6, "finger": 2.21, "length": 9.63},
+                 "rc": {"segments": 6, "width": 2.715, "length": 7.285}, "cc": {"plates": 30, "side": 7.035}},
 }
 
 

@@ -110,14 +110,17 @@ plates reach already. Cc is still taller than the pair beside it in the committe
 against 23.4 um for two rows of 8 um plates), and a single row of sixteen plates, the only
 arrangement that would be shorter, would make the cell about 40 percent wider.
 
-tests/cases/opamp_variants.py draws the same floorplan on seven other sizings, and signoff/arrays.toml
+tests/cases/opamp_variants.py draws the same floorplan on nine other sizings, and signoff/arrays.toml
 holds them to DRC, LVS and extraction. The first three have three pair rows and a longer Rc, a
 one-row pair with a single minimum Rc segment, and minimum lengths with a bias row narrower than the
-arrays above it. The other three came from random sizings. The fourth, with 19 plates and a long bias
+arrays above it. The other six came from random sizings. The fourth, with 19 plates and a long bias
 row, once shorted OUT to IBIAS, because M6's OUT riser ran on down through the bias mirror onto its
 IBIAS riser. The fifth needs TAIL below OUT in the channel, and the sixth drew a false short in the
-floorplan's own net check until every layer went into it as convex pieces. The seventh drew two Via3
-cuts 0.075 um apart, where M6's OUT riser and Cc's OUT wire stand 0.265 um apart on one Metal4 track.
+floorplan's own net check until every layer went into it as convex pieces. The last three drew
+Via3 cuts too close on the OUT track, where two risers stand 0.265, 0.115 and 0.4 um apart: 0.075 um
+apart, overlapping, and 0.21 um apart. The seventh came from a probe outside the project, and the last
+two from the probe of `make probe-sizings` at seeds 101 to 200, run on a copy with the via_per_tap
+fault, which puts the old track back.
 
 Before it returns, the floorplan checks its own wires and cuts, as the canvas draws them on the 5 nm
 grid. Wires of two nets that touch or come within the wide-line spacing of their metal, wires of one
@@ -131,10 +134,17 @@ the Via3 pitch (0.19 um cut and 0.22 um space), the track puts one cut on the le
 join across the track carries the others. Only the router's own wires and stacks are in this check:
 the cuts inside a placed array are not, and signoff's DRC judges those.
 
+`make probe-sizings` at cd6a06f (seeds 1 to 100) drew 91 sizings, all of which match in the kit's
+KLayout LVS deck and pass signoff's DRC, and refused 9, five for the pair's LU.b reach and four for the
+VDD stacks. Seeds 101 to 200 on the same commit drew 91, all matching and passing DRC, and refused 9
+(eight for LU.b, one for the VDD stacks). With the via_per_tap fault applied to a copy, seeds 1 to 100
+gave the same score and seeds 101 to 200 failed DRC twice (the sizings of opamp_v8 and opamp_v9), so
+the probe at seed 1 alone would not have found this fault.
+
 ## Regression set
 
 signoff/arrays.toml holds sixteen small arrays described in tests/cases/arrays.py, built by `make`
-beside the blocks, the seven op-amp variants and one routed cell. Six of the arrays once failed DRC or LVS in a random probe: a dummy between units of one
+beside the blocks, the nine op-amp variants and one routed cell. Six of the arrays once failed DRC or LVS in a random probe: a dummy between units of one
 source, rows of unequal width, PMOS rows without a dummy on a declared dummy net, and cap_cmim plates
 1.14 um wide. Six cover minimum sizes, two rows, a dummy in mid-row and a PMOS on a declared well, and
 four are rppd and cap_cmim arrays at minimum size and in two rows, with two interleaved devices,
@@ -174,7 +184,7 @@ substrate, because the strap down to the bias ring missed a bias row narrower th
 it, and the floorplan now straps Rc up to the outer ring in that case.
 
 `make check-patterns` draws every pattern of tests/cases/patterns/patterns.py (the op-amp's arrays,
-the sixteen regression arrays and the arrays of the seven variants) into one GDS, which the kit's
+the sixteen regression arrays and the arrays of the nine variants) into one GDS, which the kit's
 KLayout deck extracts once, without simplification and with the position of every device. For each
 pattern, the netlister's CDL and the extraction must hold the same devices, counted per gate finger
 (a two-finger unit is two fingers) and again after parallel devices are merged on both sides by one
