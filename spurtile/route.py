@@ -25,6 +25,9 @@ SPACE = {tech.METAL1: nm(tech.M1_E), tech.METAL2: nm(tech.MN_E), tech.METAL3: nm
 # least space between two cuts on one layer, of one net or of two: V1.b, Vn.b, TV1.b and TV2.b
 CUT_SPACE = {tech.VIA1: nm(tech.V1_B), tech.VIA2: nm(tech.VN_B), tech.VIA3: nm(tech.VN_B),
              tech.VIA4: nm(tech.VN_B), tech.TOPVIA1: nm(tech.TV1_B), tech.TOPVIA2: nm(tech.TV2_B)}
+SPACING = {**SPACE, **CUT_SPACE}
+# risers whose Via3 cuts would stand closer than this share one cut on a track
+VIA3_PITCH = CUT_SIZE[tech.VIA3] + CUT_SPACE[tech.VIA3]
 NAMES = {tech.METAL1: "Metal1", tech.METAL2: "Metal2", tech.METAL3: "Metal3", tech.METAL4: "Metal4",
          tech.METAL5: "Metal5", tech.TOPMETAL1: "TopMetal1", tech.TOPMETAL2: "TopMetal2", tech.VIA1: "Via1",
          tech.VIA2: "Via2", tech.VIA3: "Via3", tech.VIA4: "Via4", tech.TOPVIA1: "TopVia1", tech.TOPVIA2: "TopVia2"}
@@ -107,7 +110,7 @@ class Router:
         one cut come back with a gap of 0."""
         found = []
         for layer in dict.fromkeys(layer for layer, _, _ in self.shapes):
-            space = CUT_SPACE[layer] if layer in CUT_SPACE else SPACE[layer]
+            space = SPACING[layer]
             nets = {}
             for other_layer, box, net in self.shapes:
                 if other_layer == layer:
@@ -139,7 +142,7 @@ class Router:
             return f"({(point.x - origin.x) / 1000:g}, {(point.y - origin.y) / 1000:g}) um"
         for layer, net, other, box, distance in self.clashes():
             where = f"on {NAMES[layer]} near {place(box.center())}"
-            space = (CUT_SPACE[layer] if layer in CUT_SPACE else SPACE[layer]) / 1000
+            space = SPACING[layer] / 1000
             if layer in CUT_SPACE and distance == 0:
                 raise ValueError(f"{name}: the floorplan draws cuts of {net} and {other} that overlap {where}")
             if net == other:
@@ -187,9 +190,8 @@ class Router:
         whose Via3 cuts would stand closer than the cut spacing share the cut of the leftmost."""
         self.wire(tech.METAL4, (min(taps), y), (max(taps), y), net=net)
         ordered = sorted(taps)
-        pitch = CUT_SIZE[tech.VIA3] + CUT_SPACE[tech.VIA3]
         for index, x in enumerate(ordered):
-            if index == 0 or x - ordered[index - 1] >= pitch:
+            if index == 0 or x - ordered[index - 1] >= VIA3_PITCH:
                 self.stack(x, y, tech.METAL3, tech.METAL4, net)
 
         # risers closer than the spacing are joined across the track, which leaves no narrow gap; this

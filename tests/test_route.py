@@ -6,7 +6,7 @@ import pytest
 from blocks.opamp import floorplan
 from spurtile import build, layout, tech
 from spurtile.layout import Canvas
-from spurtile.route import CUT_SIZE, CUT_SPACE, SPACE, WIRE, Router
+from spurtile.route import CUT_SIZE, CUT_SPACE, SPACE, VIA3_PITCH, WIRE, Router
 
 variants = build.load("tests/cases/opamp_variants.py")
 routes = build.load("tests/cases/routes.py")
@@ -106,7 +106,7 @@ def test_track_shares_a_cut_between_risers_under_the_via3_pitch(taps, centres):
 
 def test_cut_pitch_lies_inside_the_metal3_join():
     # a riser whose cut is left out is carried by the track's Metal3 join, so the join must reach that far
-    assert CUT_SIZE[tech.VIA3] + CUT_SPACE[tech.VIA3] < WIRE + SPACE[tech.METAL3]
+    assert VIA3_PITCH == 410 and VIA3_PITCH < WIRE + SPACE[tech.METAL3]
 
 
 # the track before the merge: the kit's deck put V3.b on opamp_v7 and opamp_v9, and V3.a on opamp_v8, at these places

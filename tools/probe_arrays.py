@@ -7,6 +7,7 @@ tests/cases/arrays.py by hand once its cause is known.
 
 import argparse
 import json
+import os
 import random
 import subprocess
 import sys
@@ -116,6 +117,22 @@ def kit_match(array, folder):
         return f"deck: {error}"
 
 
+def signoff_report(folder, name, cells, layout_path, schematic_path, only):
+    """Run `signoff run --only ONLY` on `cells`, whose files follow the templates `layout_path` and
+    `schematic_path` (from the project's root, with {cell}), through a configuration NAME.toml written
+    into `folder`. Returns the path of the report, which a run that fails to start leaves missing."""
+    config = Path(folder) / f"{name}.toml"
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    config.write_text(f'kind = "analog"\nkit = "{tech.KIT}"\n[library]\ncells = [{listed}]\n'
+                      f'layout = "{layout_path}"\nschematic = "{schematic_path}"\n')
+    report = ROOT / "build" / "signoff" / name / "report.json"
+    report.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "run", os.path.relpath(config, ROOT), "--only", only], cwd=ROOT,
+                          capture_output=True, text=True)
+    (Path(folder) / "signoff.out").write_text(done.stdout + done.stderr)
+    return report
+
+
 def failures(report, checks=("drc", "lvs")):
     """Failed items of `checks` in a signoff report, by cell; a check that did not run is an error."""
     failed = {}
@@ -161,13 +178,8 @@ def main(argv=None):
     (folder / "descriptions.json").write_text(json.dumps([describe(array) for array in arrays], indent=1))
 
     relative = folder.relative_to(ROOT)
-    names = ", ".join(f'"{array.name}"' for array in arrays)
-    config = folder / "probe.toml"
-    config.write_text(f'kind = "analog"\nkit = "{tech.KIT}"\n[library]\ncells = [{names}]\n'
-                      f'layout = "{relative}/gds/{{cell}}.gds"\nschematic = "{relative}/spice/{{cell}}.spice"\n')
-    signoff = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "drc,lvs"],
-                             cwd=ROOT, capture_output=True, text=True)
-    (folder / "signoff.out").write_text(signoff.stdout + signoff.stderr)
+    report = signoff_report(folder, "probe", [array.name for array in arrays], f"{relative}/gds/{{cell}}.gds",
+                            f"{relative}/spice/{{cell}}.spice", "drc,lvs")
 
     with ThreadPoolExecutor(options.workers) as pool:
         kit = dict(zip((array.name for array in arrays), pool.map(lambda a: kit_match(a, folder), arrays)))
@@ -178,7 +190,7 @@ def main(argv=None):
         reports, general = ring_check.check(array, folder / "gds" / f"{array.name}.gds")
         own[array.name] += [f"check-rings: {report.line()}" for report in reports if not report.passed] + general
 
-    failed = failures(json.loads((ROOT / "build" / "signoff" / "probe" / "report.json").read_text()))
+    failed = failures(json.loads(report.read_text()))
     clean = 0
     for array in arrays:
         problems = failed.get(array.name, []) + ([] if kit[array.name] is True else [f"kit deck: {kit[array.name]}"])

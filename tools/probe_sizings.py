@@ -9,16 +9,14 @@ import copy
 import json
 import os
 import random
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from blocks.opamp import cells, floorplan
 from spurtile import kitlvs, layout, netlist, tech
-from tools.probe_arrays import failures
+from tools.probe_arrays import ROOT, failures, signoff_report
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "probe_sizings"
 
 
@@ -69,15 +67,8 @@ def try_one(seed, folder):
 def drc(folder, names):
     """Failed DRC items by cell, from `signoff run --only drc` on the drawn sizings in `folder`."""
     relative = os.path.relpath(folder, ROOT)
-    config = Path(folder) / f"{CONFIG}.toml"
-    cells_list = ", ".join(f'"{name}"' for name in names)
-    config.write_text(f'kind = "analog"\nkit = "{tech.KIT}"\n[library]\ncells = [{cells_list}]\n'
-                      f'layout = "{relative}/{{cell}}/{{cell}}.gds"\nschematic = "{relative}/{{cell}}/{{cell}}.spice"\n')
-    report = ROOT / "build" / "signoff" / CONFIG / "report.json"
-    report.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "run", os.path.relpath(config, ROOT), "--only", "drc"], cwd=ROOT,
-                          capture_output=True, text=True)
-    (Path(folder) / "signoff.out").write_text(done.stdout + done.stderr)
+    report = signoff_report(folder, CONFIG, names, f"{relative}/{{cell}}/{{cell}}.gds",
+                            f"{relative}/{{cell}}/{{cell}}.spice", "drc")
     return read_drc(report, names)
 
 
