@@ -1,7 +1,8 @@
 PYTHON ?= python3
-BLOCKS := opamp
+BLOCKS := opamp sampler
 CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
-SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py tests/cases/routes.py
+SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py tests/cases/sampler_variants.py \
+	tests/cases/routes.py
 
 .PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs picture \
 	mc datasheet check-datasheet check-rings check-patterns probe-sizings
@@ -33,9 +34,10 @@ check-rings: layouts
 check-patterns:
 	$(PYTHON) -m spurtile.checks.patterns tests/cases/patterns/patterns.py --out build/patterns
 
-# the datasheet's picture of the layout; doc/opamp_layout.png is committed
+# the datasheets' pictures of the layouts; doc/opamp_layout.png and doc/sampler_layout.png are committed
 picture: layouts
 	$(PYTHON) -m tools.picture build/gds/opamp.gds opamp --out doc/opamp_layout.png --width 1200
+	$(PYTHON) -m tools.picture build/gds/sampler.gds sampler --out doc/sampler_layout.png --width 1200
 
 # the offset row with 300 mismatch samples at every corner, outside CI; runs land in build/signoff/opamp.sim.dc
 mc: layouts
@@ -67,9 +69,11 @@ probe:
 	$(PYTHON) -m tools.probe_arrays --count 60 --seed 1 --out build/probe
 
 # the op-amp floorplan on 100 random sizings, each matched in the kit's KLayout LVS deck, and signoff's DRC
-# (the kit's KLayout DRC deck) on every drawn one; a score, not a gate
+# (the kit's KLayout DRC deck) on every drawn one; a score, not a gate. BLOCK=sampler probes the sampler's
+# floorplan instead, into build/probe_sizings_sampler
 probe-sizings:
-	$(PYTHON) -m tools.probe_sizings --count 100 --seed 1 --workers 4 --out build/probe_sizings
+	$(PYTHON) -m tools.probe_sizings --block $(or $(BLOCK),opamp) --count 100 --seed 1 --workers 4 \
+		--out build/probe_sizings$(if $(filter-out opamp,$(or $(BLOCK),opamp)),_$(BLOCK))
 
 check: test check-sizing check-klayout-lvs check-rings check-patterns signoff check-datasheet
 

@@ -5,8 +5,9 @@ The sampler is a bootstrapped NMOS sampling switch with its hold capacitor, for 
 inputs at 1 MS/s on IHP SG13G2 lv devices. It tracks while CLK is high and holds while CLK is low.
 The op-amp, as a unity-gain follower, buffers the hold node. Every device is a 1.2 V device, and the
 circuit keeps every gate-source, gate-drain and drain-source voltage within 1.32 V, the clock edges
-included, for input steps that take at least 1 ns for 0.5 V. The top cell is not laid out yet, so
-every figure below is taken on the sampler's schematic with the op-amp extracted (capacitance only).
+included, for input steps that take at least 1 ns for 0.5 V. The figures of the Figures section are
+taken after extraction of both cells (capacitance only), and the earlier studies below name the
+netlists that they ran on.
 
 ======  =========  ==========================================
 Port    Direction  Meaning
@@ -31,12 +32,19 @@ MOFF) ends on BOTTOM instead of VSS, so at the hold edge the gate falls to a bot
 still near VIN, and the cascode never sees more than VDD. Second, at the track edge MWIDE holds
 BOTTOM at VSS for a first delay while the gate, at about 1.1 V, lets the hold node move towards the
 new input. One gate delay after MWIDE lets go, the complementary pair MPASSN and MPASSP ties BOTTOM
-to VIN through RPASS, and RPASS with a capacitor CBOT on BOTTOM lifts the bottom plate and the gate
-over about half a nanosecond. The hold node follows the gate, which matters at a track edge after
+to VIN through RPASS, and RPASS with the capacitance on BOTTOM (a small plate CBOT and the layout's
+own wiring) lifts the bottom plate and the gate over about half a nanosecond. The hold node follows the gate, which matters at a track edge after
 VIN moved by 0.5 V during hold. Third, the same path makes the gate follow an input that steps
 during track, later than the input and sooner than the hold node, which lags the input through the
-switch. Without RPASS and CBOT the gate ran 1.32 V above the hold node at the slow hot corner on a
-1 ns step from 0.4 V to 0.9 V.
+switch. Without RPASS and CBOT the schematic's gate ran 1.32 V above the hold node at the slow hot
+corner on a 1 ns step from 0.4 V to 0.9 V. After extraction the balance moved the other way. The
+layout adds about 57 fF on BOTTOM, and with the schematic's 8 um RPASS and 5 um CBOT the bottom plate
+lagged a falling input by 0.27 V at ss_hot, so the gate ran 1.339 V above VIN. We ran signoff's ss_hot
+stress deck for those extracted netlists outside CI with only the RPASS and CBOT lines changed. With
+RPASS at 3 um and CBOT a 3 um plate, GATE to VIN fell to 1.285 V, and GATE to VHOLD, the pair that
+a rising step stresses, went from 1.174 V to 1.166 V, so those are the sizes now. RPASS alone mattered little
+(1.311 V at 2 um, 1.313 V at 4 um and 1.328 V at 6 um, each with the 5 um CBOT), because the pass
+pair's own resistance is in series with it.
 
 The pair used to wait for a second delay. For 3.9 ns (ff_cold) to 8.5 ns (ss_hot) of every track
 phase the bottom plate then hung on the weak long device MIN alone, which lifted it and boosted the
@@ -50,6 +58,58 @@ after the switch has turned off, and takes back part of the charge that MS leave
 The rest of that charge, and its change with the input, sets the pedestal and a part of the gain
 error. The hold capacitor is sized for that gain error, and blocks/sampler/README.rst gives the
 sizing, the circuit's arrays and the on-resistance bench.
+
+Layout
+------
+
+.. image:: sampler_layout.png
+   :alt: The sampler's top cell: NMOS arrays along the bottom, the routing channel, the PMOS arrays and
+         plates above it, and the hold capacitor at the right
+
+The NMOS arrays stand in a row along the bottom, with the switch at the right, and the PMOS arrays,
+the delay plates, CBOT and the boost plate stand in a row above a channel of Metal4 tracks. The hold
+capacitor's four plates stand at the right, mirrored so that the bus of the hold node is their lowest
+one, level with the switch's VHOLD trunk. The hold node is a single TopMetal2 wire, 8.3 um long, from
+the switch to that bus, and it never enters the channel, so no clock or boosted net runs beside it.
+GATE takes the channel's top track with an empty track on either side, and TOP reaches the boost
+plate over the upper row on TopMetal2. The README's section on the sampler top cell describes the
+floorplan in full.
+
+The cell is 164.5 um by 65.8 um, 10,829 um2.
+
+==============================================  ==========  ========
+Part                                            Area (um2)  Share
+==============================================  ==========  ========
+plates (boost, hold, delay and CBOT arrays)     3,472       32 %
+MOS and rppd arrays with their rings            1,334       12 %
+channel, gaps and outer ring                    6,023       56 %
+==============================================  ==========  ========
+
+The MIM itself is 2,155 um2, of which the hold plates take 1,296 um2 and the boost plate 650 um2.
+
+The area row (1,500 um2, stretch) is missed by a factor of 7.2, and it cannot be met with this
+circuit. The hold capacitance is set by the gain error aim (1.73 pF), and the boost plate by the
+on-resistance with the layout's parasitics, so the two plates alone take 1,946 um2 of MIM. Packing
+the arrays under the plates and closing the channel would bring the cell towards the plates' own
+arrays (3,472 um2), still more than twice the row.
+
+Boosted node
+------------
+
+Extraction puts the capacitance below on GATE and TOP, from ``python3 -m blocks.sampler.parasitics``
+on the netlist of the signoff run named in the Figures section. A capacitor between GATE and TOP is
+inside the boosted node and is not counted.
+
+.. boosted: written by hand from that run
+
+The sizing's allowance is the capacitance that brings the switch to 250 ohm at ss_hot with VIN at
+0.9 V. Of its 73.0 fF, 16.1 fF is held for the boost well's junction to the substrate, which Magic's
+extraction leaves out (the extracted netlist has no diode and only wiring capacitance on TOP). That
+part stays in the schematic's margin and no extracted bench sees it. The other 56.9 fF is for the
+wiring, which the extracted figure must stay within. The first layout, with the 19 um boost plate of
+a 10 fF wiring allowance, put 54 fF on the boosted node, about 30 fF of it in the arrays' own buses,
+and reached 301 ohm at ss_hot. The allowance became the layout's figure with a margin, and the sizing
+chose the 25.5 um plate.
 
 Track-and-hold bench
 --------------------

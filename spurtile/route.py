@@ -35,13 +35,24 @@ NAMES = {tech.METAL1: "Metal1", tech.METAL2: "Metal2", tech.METAL3: "Metal3", te
 
 @dataclass
 class Placed:
-    """An array placed in the top cell, with its drawn record and offset in nm."""
+    """An array placed in the top cell, with its drawn record and offset in nm. A flipped array is
+    mirrored about the x axis before it is moved, so its lowest bus comes out on top."""
 
     name: str
     drawn: object
     dx: int
     dy: int
     nets: dict = None
+    flip: bool = False
+    array: object = None
+
+    def y(self, y):
+        """Absolute y of a height in the array's own cell."""
+        return (-y if self.flip else y) + self.dy
+
+    @property
+    def transform(self):
+        return db.Trans(db.Trans.M0 if self.flip else db.Trans.R0, db.Vector(self.dx, self.dy))
 
     def block_net(self, net):
         """The block's name for a net of the array: its port's net, or a name of its own for an inner net."""
@@ -54,13 +65,13 @@ class Placed:
         found = [bus.y for bus in self.drawn.buses if bus.net == net]
         if not found:
             raise KeyError(f"{self.name}: no bus of {net}")
-        return (found[-1] if last else found[0]) + self.dy
+        return self.y(found[-1] if last else found[0])
 
     def trunk(self, net):
         """Absolute x of the trunk of `net`, and its lowest and highest bus y."""
         if net not in self.drawn.trunks:
             raise KeyError(f"{self.name}: {net} has no trunk")
-        ys = [bus.y + self.dy for bus in self.drawn.buses if bus.net == net]
+        ys = [self.y(bus.y) for bus in self.drawn.buses if bus.net == net]
         return self.drawn.trunks[net] + self.dx, min(ys), max(ys)
 
     def riser(self, net):
@@ -80,13 +91,32 @@ class Placed:
 
     @property
     def box(self):
-        return self.drawn.cell.bbox().moved(db.Vector(self.dx, self.dy))
+        return self.drawn.cell.bbox().transformed(self.transform)
 
     @property
     def ring(self):
         """Left, bottom, right, top of the array's ring centre line, absolute."""
         left, bottom, right, top = self.drawn.ring.centre
-        return left + self.dx, bottom + self.dy, right + self.dx, top + self.dy
+        low, high = sorted((self.y(bottom), self.y(top)))
+        return left + self.dx, low, right + self.dx, high
+
+    @property
+    def is_capacitor(self):
+        return getattr(self.array, "kind", None) == "cap_cmim"
+
+    def plate(self, net):
+        """x of the first plate of a cap_cmim array whose bus of `net` it reaches, and that bus: (x, bus)."""
+        if not self.is_capacitor:
+            raise KeyError(f"{self.name}: plates are found only in a cap_cmim array placed with its description")
+        for row, _, _, letter, centre, _ in self.drawn.units:
+            if letter not in self.array.devices:
+                continue
+            device = self.array.devices[letter]
+            side = "top" if device.top == net else "bottom" if device.bottom == net else None
+            if side:
+                bus = next(bus for bus in self.drawn.buses if bus.net == net and bus.row == row and bus.side == side)
+                return centre + self.dx, bus
+        raise KeyError(f"{self.name}: no plate reaches {net}")
 
 
 class Router:
@@ -154,18 +184,25 @@ class Router:
             raise ValueError(f"{name}: the floorplan joins " + " and ".join(
                 f"{net} (labelled at {place(point)})" for net, point in shorted))
 
-    def place(self, name, drawn, left, bottom, nets=None):
-        """Place a drawn array with its bounding box's lower-left corner at (left, bottom). `nets` maps
-        its ports to the block's nets, and its trunks are remembered on those."""
+    @staticmethod
+    def locate(name, drawn, left, bottom, nets=None, flip=False, array=None):
+        """Where `place` would put an array, without drawing it."""
         box = drawn.cell.bbox()
-        dx, dy = left - box.left, bottom - box.bottom
-        self.canvas.cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(db.Vector(dx, dy))))
-        placed = Placed(name, drawn, dx, dy, nets)
+        dx, dy = left - box.left, (bottom + box.top) if flip else (bottom - box.bottom)
+        return Placed(name, drawn, dx, dy, nets, flip, array)
+
+    def place(self, name, drawn, left, bottom, nets=None, flip=False, array=None):
+        """Place a drawn array with its bounding box's lower-left corner at (left, bottom), mirrored about
+        the x axis if `flip`. `nets` maps its ports to the block's nets, and its trunks are remembered on
+        those. A cap_cmim array placed with its description `array` can be reached at its plates."""
+        placed = self.locate(name, drawn, left, bottom, nets, flip, array)
+        drawn = placed.drawn
+        self.canvas.cell.insert(db.CellInstArray(drawn.cell.cell_index(), placed.transform))
         half = drawn.trunk_width // 2
         for net, x in drawn.trunks.items():
             ys = [bus.y for bus in drawn.buses if bus.net == net]
-            self.shapes.append((drawn.trunk_layer, db.Box(x - half, min(ys) - half, x + half, max(ys) + half).moved(
-                db.Vector(dx, dy)), placed.block_net(net)))
+            self.shapes.append((drawn.trunk_layer, db.Box(x - half, min(ys) - half, x + half, max(ys) + half).transformed(
+                placed.transform), placed.block_net(net)))
         return placed
 
     def wire(self, layer, start, end, width=WIRE, net=None):
@@ -183,6 +220,16 @@ class Router:
             self.stack(x, low, tech.METAL2, tech.METAL3, placed.block_net(net))
         if not low <= y <= high:
             self.wire(tech.METAL3, (x, low if y < low else high), (x, y), net=placed.block_net(net))
+        return x
+
+    def drop(self, placed, net, y):
+        """Metal3 from the bus of `net` in a placed cap_cmim array to height `y`, at the first plate on that
+        bus, where a stack meets the bus over the plate's own strap; returns its x."""
+        x, bus = placed.plate(net)
+        bus_y = placed.y(bus.y)
+        layer = tech.TOPMETAL2 if bus.side == "top" else tech.METAL4
+        self.stack(x, bus_y, tech.METAL3, layer, placed.block_net(net))
+        self.wire(tech.METAL3, (x, bus_y), (x, y), net=placed.block_net(net))
         return x
 
     def track(self, y, taps, net=None):
@@ -217,3 +264,54 @@ class Router:
     def label(self, layer, net, x, y, size=WIRE):
         half = size // 2
         self.canvas.label(layer, net, x - half, y - half, x + half, y + half)
+
+
+def tap_x(placed, net):
+    """x of the Metal3 line by which a channel reaches `net` of a placed array."""
+    if placed.is_capacitor:
+        return placed.plate(net)[0]
+    return placed.riser(net)[0]
+
+
+def plan_channel(below, above, ends=None, alone=()):
+    """Tracks of a horizontal channel, from the bottom up, as lists of nets.
+
+    `below` and `above` map each net to the x of its Metal3 lines that rise from the row under the
+    channel and fall from the row over it, and `ends` to further x that its track must reach (a pin).
+    A line rising on one net and one falling on another at an x closer than the Metal3 spacing would
+    cross, so the rising net takes the lower track. Nets whose tracks keep the Metal4 spacing share a
+    track, by the left-edge rule, except the nets in `alone`, which take a track each. Lines that must
+    cross both ways refuse the channel."""
+    ends = ends or {}
+    nets = list(dict.fromkeys(list(below) + list(above) + list(ends)))
+    spans = {}
+    for net in nets:
+        xs = below.get(net, []) + above.get(net, []) + ends.get(net, [])
+        if not xs:
+            raise ValueError(f"the channel has no tap of {net}")
+        spans[net] = (min(xs) - WIRE // 2, max(xs) + WIRE // 2)
+    clear = WIRE + SPACE[tech.METAL3]
+    lower = {net: set() for net in nets}
+    for rising, rising_xs in below.items():
+        for falling, falling_xs in above.items():
+            if rising != falling and any(abs(x - other) < clear for x in rising_xs for other in falling_xs):
+                lower[falling].add(rising)
+
+    tracks, placed = [], set()
+    while len(placed) < len(nets):
+        ready = sorted((net for net in nets if net not in placed and lower[net] <= placed),
+                       key=lambda net: (spans[net][0], nets.index(net)))
+        if not ready:
+            stuck = [net for net in nets if net not in placed]
+            pairs = sorted(f"{low} under {net}" for net in stuck for low in lower[net] if low in stuck)
+            raise ValueError(f"the channel's risers cross both ways among {stuck} ({', '.join(pairs)})")
+        track, right = [], None
+        for net in ready:
+            if track and (net in alone or track[0] in alone):
+                continue
+            if right is None or spans[net][0] - right >= SPACE[tech.METAL4]:
+                track.append(net)
+                right = spans[net][1]
+        tracks.append(track)
+        placed.update(track)
+    return tracks

@@ -48,7 +48,7 @@ def test_draws_repeat_for_a_seed():
 
 def test_random_sizings_repeat_for_a_seed_and_stay_on_grid():
     from tools import probe_sizings
-    first, again = probe_sizings.sizing(random.Random(7)), probe_sizings.sizing(random.Random(7))
+    first, again = probe_sizings.opamp_sizing(random.Random(7)), probe_sizings.opamp_sizing(random.Random(7))
     assert first == again
     for section in ("pair", "load", "m6", "bias"):
         for key in ("finger", "length"):
@@ -61,8 +61,71 @@ def test_refused_sizing_is_scored_with_its_reason(tmp_path, monkeypatch):
 
     def refuse(layout, block):
         raise ValueError("no room")
-    monkeypatch.setattr(probe_sizings.floorplan, "draw", refuse)
+    monkeypatch.setattr(probe_sizings.opamp_floorplan, "draw", refuse)
     assert probe_sizings.try_one(3, tmp_path) == (3, "refused", "no room")
+
+
+# (low, high) of every drawn value of the sampler's sizing, by section
+SAMPLER_RANGES = {
+    "switch": {"units": (2, 8), "finger": (0.5, 4), "length": (0.13, 1)},
+    "boost": {"finger": (0.3, 2), "length": (0.13, 1), "charge_units": (1, 3), "top_units": (1, 3),
+              "pull_units": (1, 3)},
+    "stack": {"finger": (0.3, 2), "length": (0.13, 1), "cascode_units": (1, 3), "off_units": (2, 4)},
+    "pull": {"finger": (0.3, 2), "length": (0.13, 1), "kick_units": (1, 4), "follow_units": (1, 4),
+             "pass_units": (1, 4), "wide_units": (1, 4)},
+    "rpass": {"width": (0.5, 2), "length": (1, 12), "segments": (1, 3)},
+    "weak": {"finger": (0.3, 2), "length": (0.5, 4), "input_units": (1, 2), "narrow_units": (1, 2)},
+    "logic_n": {"finger": (0.3, 2), "length": (0.13, 1)},
+    "logic_p": {"finger": (0.3, 2), "length": (0.13, 1), "pass_units": (1, 4)},
+    "delay": {"finger": (0.3, 2), "length": (0.13, 2)},
+    "cboost": {"side": (5, 25)}, "chold": {"side": (4, 20)}, "cdelay": {"side": (3, 12)}, "cbottom": {"side": (2, 8)},
+}
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_random_sampler_sizings_stay_on_grid_and_in_range(seed):
+    from tools import probe_sizings
+    drawn = probe_sizings.sampler_sizing(random.Random(seed))
+    for section, ranges in SAMPLER_RANGES.items():
+        for key, (low, high) in ranges.items():
+            value = drawn[section][key]
+            assert low <= value <= high, (section, key, value)
+            if key.endswith("units") or key == "segments":
+                assert isinstance(value, int), (section, key, value)
+            else:
+                assert abs(value / 0.005 - round(value / 0.005)) < 1e-6, (section, key, value)
+    assert drawn["switch"]["units"] % 2 == 0 and drawn["stack"]["off_units"] % 2 == 0
+
+
+def test_random_sampler_sizings_repeat_for_a_seed_and_keep_the_rest():
+    from blocks.sampler import cells
+    from tools import probe_sizings
+    first, again = probe_sizings.sampler_sizing(random.Random(7)), probe_sizings.sampler_sizing(random.Random(7))
+    assert first == again
+    assert first != probe_sizings.sampler_sizing(random.Random(8))
+    committed = cells.read_sizing()
+    assert {section: first[section] for section in committed if section not in SAMPLER_RANGES} == \
+        {section: committed[section] for section in committed if section not in SAMPLER_RANGES}
+
+
+def test_sampler_cells_are_named_by_seed(tmp_path, monkeypatch):
+    from tools import probe_sizings
+    seen = {}
+
+    def refuse(layout, block):
+        seen.update(block=block.name, arrays=sorted(instance.cell.name for instance in block.instances))
+        raise ValueError("no room")
+    monkeypatch.setattr(probe_sizings.sampler_floorplan, "draw", refuse)
+    assert probe_sizings.try_one(12, tmp_path, "sampler") == (12, "refused", "no room")
+    assert seen["block"] == "probe_012" and "probe_012_switch" in seen["arrays"]
+    assert all(name.startswith("probe_012_") for name in seen["arrays"])
+
+
+def test_unknown_block_fails(capsys):
+    from tools import probe_sizings
+    with pytest.raises(SystemExit) as raised:
+        probe_sizings.main(["--block", "bandgap", "--count", "1"])
+    assert raised.value.code != 0 and "bandgap" in capsys.readouterr().err
 
 
 def write_report(tmp_path, text):

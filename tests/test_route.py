@@ -6,7 +6,7 @@ import pytest
 from blocks.opamp import floorplan
 from spurtile import build, layout, tech
 from spurtile.layout import Canvas
-from spurtile.route import CUT_SIZE, CUT_SPACE, SPACE, VIA3_PITCH, WIRE, Router
+from spurtile.route import CUT_SIZE, CUT_SPACE, SPACE, VIA3_PITCH, WIRE, Router, plan_channel
 
 variants = build.load("tests/cases/opamp_variants.py")
 routes = build.load("tests/cases/routes.py")
@@ -142,3 +142,58 @@ def test_cuts_of_a_stack_given_no_net_are_checked():
     routed.stack(CUT_SIZE[tech.VIA3] + 215, 0, tech.METAL3, tech.METAL4, "OUT")
     found = on(tech.VIA3, routed.clashes())
     assert len(found) == 1 and {found[0][1], found[0][2]} == {"no net", "OUT"}
+
+
+# channel planning: a riser that rises on one net and one that falls on another at one x must not cross
+
+CLEAR = WIRE + SPACE[tech.METAL3]
+
+
+@pytest.mark.parametrize("apart, ordered", [(CLEAR, False), (CLEAR - 5, True)])
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_rising_net_goes_under_a_falling_one_just_inside_the_spacing(apart, ordered, order):
+    below = {"GATE": [0], "VIN": [10000]}
+    above = {"VIN": [apart], "GATE": [20000]}
+    if order == "second":
+        below, above = dict(reversed(below.items())), dict(reversed(above.items()))
+    tracks = plan_channel(below, above)
+    level = {net: index for index, track in enumerate(tracks) for net in track}
+    if ordered:
+        assert level["GATE"] < level["VIN"]
+    else:
+        # spans that overlap still take two tracks, but in the order of their left ends
+        assert level["GATE"] != level["VIN"]
+
+
+def test_risers_that_must_cross_both_ways_are_refused():
+    with pytest.raises(ValueError, match="cross both ways.*GATE under VIN.*VIN under GATE"):
+        plan_channel({"GATE": [0], "VIN": [5000]}, {"VIN": [0], "GATE": [5000]})
+
+
+@pytest.mark.parametrize("gap, shared", [(SPACE[tech.METAL4], True), (SPACE[tech.METAL4] - 5, False)])
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_nets_apart_by_the_metal4_spacing_share_a_track(gap, shared, order):
+    pitch = WIRE + gap
+    below = {"CLK": [0, 1000], "EN": [1000 + pitch, 3000]}
+    if order == "second":
+        below = dict(reversed(below.items()))
+    tracks = plan_channel(below, {})
+    assert (len(tracks) == 1) is shared
+    # the left-edge rule puts the leftmost net on the lowest track whichever is named first
+    assert tracks[0][0] == "CLK"
+
+
+def test_pin_end_widens_a_span():
+    tracks = plan_channel({"CLK": [5000], "EN": [1000]}, {}, ends={"CLK": [0]})
+    assert len(tracks) == 2 and tracks[0] == ["CLK"]
+
+
+def test_net_without_a_tap_is_refused():
+    with pytest.raises(ValueError, match="no tap of VIN"):
+        plan_channel({"VIN": []}, {})
+
+
+def test_track_levels_by_hand():
+    # A rises under the falling B and C at 0, and B rises under the falling C at 9 um
+    tracks = plan_channel({"A": [0, 6000], "B": [9000]}, {"B": [0], "C": [0, 9000]})
+    assert tracks == [["A"], ["B"], ["C"]]

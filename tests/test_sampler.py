@@ -124,7 +124,8 @@ def test_every_array_is_signed_off_as_a_cell():
 
 
 def test_block_without_floorplan_writes_netlists_only(tmp_path):
-    build.build({}, tmp_path / "gds", tmp_path / "spice", tmp_path / "cdl", cells.BLOCKS, tmp_path / "lef")
+    blocks = {"sampler": (cells.sampler, None)}
+    build.build({}, tmp_path / "gds", tmp_path / "spice", tmp_path / "cdl", blocks, tmp_path / "lef")
     assert (tmp_path / "spice" / "sampler.spice").is_file() and (tmp_path / "cdl" / "sampler.cdl").is_file()
     assert not list((tmp_path / "gds").iterdir()) and not (tmp_path / "lef").exists()
 

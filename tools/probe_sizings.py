@@ -1,8 +1,8 @@
-"""Draw the op-amp on random sizings, match each in the kit's KLayout LVS deck, and run signoff's DRC,
-which is the kit's KLayout DRC deck, on every drawn one.
+"""Draw the op-amp or the sampler on random sizings, match each in the kit's KLayout LVS deck, and run
+signoff's DRC, which is the kit's KLayout DRC deck, on every drawn one.
 
-The result is a score for the floorplan, never a gate. A sizing that fails is copied into
-tests/cases/opamp_variants.py once its cause is known."""
+The result is a score for the floorplan, never a gate. A sizing that fails is copied into the block's
+regression cases, such as tests/cases/opamp_variants.py, once its cause is known."""
 
 import argparse
 import copy
@@ -11,22 +11,26 @@ import os
 import random
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
+from types import ModuleType
+from typing import Callable
 
-from blocks.opamp import cells, floorplan
+from blocks.opamp import cells as opamp_cells
+from blocks.opamp import floorplan as opamp_floorplan
+from blocks.sampler import cells as sampler_cells
+from blocks.sampler import floorplan as sampler_floorplan
 from spurtile import kitlvs, layout, netlist, tech
 from tools.probe_arrays import ROOT, failures, signoff_report
-
-CONFIG = "probe_sizings"
 
 
 def grid(value):
     return round(round(value / tech.GRID) * tech.GRID, 3)
 
 
-def sizing(rng):
-    """The committed sizing with every array's units, finger and length drawn at random."""
-    drawn = copy.deepcopy(cells.read_sizing())
+def opamp_sizing(rng):
+    """The committed op-amp sizing with every array's units, finger and length drawn at random."""
+    drawn = copy.deepcopy(opamp_cells.read_sizing())
     drawn["pair"].update(units=rng.choice([2, 4, 6, 8]), finger=grid(rng.uniform(0.5, 10)),
                          length=grid(rng.choice([0.13, rng.uniform(0.13, 10)])))
     drawn["load"].update(units=rng.choice([2, 4, 6]), finger=grid(rng.uniform(0.5, 20)),
@@ -39,24 +43,78 @@ def sizing(rng):
     return drawn
 
 
-def try_one(seed, folder):
+def sampler_sizing(rng):
+    """The committed sampler sizing with every section that its description reads drawn at random.
+
+    Fingers without a range of their own run from the contacted minimum of 0.3 um to 2 um. The switch
+    and MOFF counts stay even, since the switch's cancelling dummy and MOFF's two flanks halve them."""
+    drawn = copy.deepcopy(sampler_cells.read_sizing())
+
+    def finger(low=0.3, high=2.0):
+        return grid(rng.uniform(low, high))
+
+    def length():
+        return grid(rng.choice([0.13, rng.uniform(0.13, 1.0)]))
+
+    def units(low, high):
+        return rng.randint(low, high)
+
+    def even(low, high):
+        return rng.choice(range(low, high + 1, 2))
+
+    # MOS arrays
+    drawn["switch"].update(units=even(2, 8), finger=finger(0.5, 4.0), length=length())
+    drawn["boost"].update(finger=finger(), length=length(), charge_units=units(1, 3), top_units=units(1, 3),
+                          pull_units=units(1, 3))
+    drawn["stack"].update(finger=finger(), length=length(), cascode_units=units(1, 3), off_units=even(2, 4))
+    drawn["pull"].update(finger=finger(), length=length(), kick_units=units(1, 4), follow_units=units(1, 4),
+                         pass_units=units(1, 4), wide_units=units(1, 4))
+    drawn["weak"].update(finger=finger(), length=grid(rng.uniform(0.5, 4.0)), input_units=units(1, 2),
+                         narrow_units=units(1, 2))
+    drawn["logic_n"].update(finger=finger(), length=length())
+    drawn["logic_p"].update(finger=finger(), length=length(), pass_units=units(1, 4))
+    drawn["delay"].update(finger=finger(), length=grid(rng.uniform(0.13, 2.0)))
+
+    # resistor and plates
+    drawn["rpass"].update(width=grid(rng.uniform(0.5, 2.0)), length=grid(rng.uniform(1.0, 12.0)),
+                          segments=units(1, 3))
+    for section, low, high in (("cboost", 5, 25), ("chold", 4, 20), ("cdelay", 3, 12), ("cbottom", 2, 8)):
+        drawn[section]["side"] = grid(rng.uniform(low, high))
+    return drawn
+
+
+@dataclass(frozen=True)
+class Probed:
+    describe: Callable
+    floorplan: ModuleType
+    sizing: Callable
+    config: str
+
+
+# the block's name is also the prefix of its arrays' cell names
+BLOCKS = {"opamp": Probed(opamp_cells.opamp, opamp_floorplan, opamp_sizing, "probe_sizings"),
+          "sampler": Probed(sampler_cells.sampler, sampler_floorplan, sampler_sizing, "probe_sizings_sampler")}
+
+
+def try_one(seed, folder, block="opamp"):
     """(seed, verdict, reason): match, MISMATCH, refused or deck."""
+    probed = BLOCKS[block]
     name = f"probe_{seed:03d}"
-    block = cells.opamp(sizing(random.Random(seed)))
-    block.name = name
-    for instance in block.instances:
-        instance.cell.name = name + instance.cell.name.removeprefix("opamp")
+    description = probed.describe(probed.sizing(random.Random(seed)))
+    description.name = name
+    for instance in description.instances:
+        instance.cell.name = name + instance.cell.name.removeprefix(block)
     try:
         drawing = layout.new_layout()
-        cell = floorplan.draw(drawing, block)
+        cell = probed.floorplan.draw(drawing, description)
     except ValueError as error:
         return seed, "refused", str(error)
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     gds, cdl = run / f"{name}.gds", run / f"{name}.cdl"
     layout.write_gds(drawing, cell, str(gds))
-    netlist.write(block, run / f"{name}.spice")
-    cdl.write_text(kitlvs.purged(netlist.text(block, "cdl")))
+    netlist.write(description, run / f"{name}.spice")
+    cdl.write_text(kitlvs.purged(netlist.text(description, "cdl")))
     try:
         matched = kitlvs.run(gds, name, run / "lvs", cdl).matched
     except kitlvs.DeckError as error:
@@ -64,10 +122,10 @@ def try_one(seed, folder):
     return seed, "match" if matched else "MISMATCH", ""
 
 
-def drc(folder, names):
+def drc(folder, names, config):
     """Failed DRC items by cell, from `signoff run --only drc` on the drawn sizings in `folder`."""
     relative = os.path.relpath(folder, ROOT)
-    report = signoff_report(folder, CONFIG, names, f"{relative}/{{cell}}/{{cell}}.gds",
+    report = signoff_report(folder, config, names, f"{relative}/{{cell}}/{{cell}}.gds",
                             f"{relative}/{{cell}}/{{cell}}.spice", "drc")
     return read_drc(report, names)
 
@@ -91,6 +149,7 @@ def read_drc(report, names):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="opamp")
     parser.add_argument("--count", type=int, default=100)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out", type=Path, default=Path("build/probe_sizings"))
@@ -100,7 +159,7 @@ def main(argv=None):
     folder = options.out.resolve()
     tally, drawn = {}, []
     with ProcessPoolExecutor(options.workers) as pool:
-        for seed, verdict, reason in pool.map(try_one, seeds, [folder] * len(seeds)):
+        for seed, verdict, reason in pool.map(try_one, seeds, [folder] * len(seeds), [options.block] * len(seeds)):
             tally[verdict] = tally.get(verdict, 0) + 1
             if verdict != "refused":
                 drawn.append(f"probe_{seed:03d}")
@@ -108,12 +167,12 @@ def main(argv=None):
                 print(f"seed {seed}: {verdict} {reason}")
 
     # signoff places every drawn sizing in one layout and runs the kit's DRC decks over it, one thread a deck
-    failed = drc(folder, drawn) if drawn else {}
+    failed = drc(folder, drawn, BLOCKS[options.block].config) if drawn else {}
     for name, problems in sorted(failed.items()):
         for problem in problems:
             print(f"seed {int(name.removeprefix('probe_'))}: {problem}")
     tally["DRC fail"] = len(failed)
-    print(f"probe-sizings seeds {seeds[0]} to {seeds[-1]}: {len(drawn)} drawn; " + ", ".join(
+    print(f"probe-sizings {options.block} seeds {seeds[0]} to {seeds[-1]}: {len(drawn)} drawn; " + ", ".join(
         f"{count} {verdict}" for verdict, count in sorted(tally.items())))
     return 0
 

@@ -19,8 +19,9 @@ Vin vin 0 pwl(0 0.4 50n 0.4 51n 0.9 200n 0.9 201n 0.4 300n 0.4 301n 0.9 800n 0.9
 .nodeset v(out)=0.4
 
 * Gear integration with a tighter relative tolerance: at the default 1e-3 the run at ff_cold
-* stopped on a too small time step at the op-amp's IBIAS node on a track edge
-.option method=gear reltol=5e-4
+* stopped on a too small time step at the op-amp's IBIAS node on a track edge, and at 5e-4 the
+* schematic with the 25.5 um boost plate stopped the same way at tt on the hold edge at 6.6 us
+.option method=gear reltol=2e-4
 
 .control
 * the nine levels at a coarse step

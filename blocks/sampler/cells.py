@@ -3,6 +3,7 @@
 import tomllib
 from pathlib import Path
 
+from blocks.sampler import floorplan
 from spurtile.block import Block, Instance
 from spurtile.passive import Capacitor, PassiveArray, Resistor
 from spurtile.pattern import DUMMY, Device, MosArray
@@ -22,15 +23,18 @@ def switch(sizing=None):
     """The switch and its half-size cancelling dummy, which shares VHOLD on both sides. The dummy
     turns on from the twice-delayed inverted clock, after the switch gate has fallen, so it takes
     its channel charge from VHOLD and not through the switch from VIN. The end dummies sit on VHOLD
-    as well, so no off device joins the hold node to VSS, where it would leak at 125 C."""
+    as well, so no off device joins the hold node to VSS, where it would leak at 125 C.
+
+    MSD stands left of MS, so GATE's bus is the outermost, beside CLKBDD's. Between the dummies' VHOLD
+    bus and CLKBDD's, as it was with MSD in the middle, it put 1.2 fF from GATE onto the hold node,
+    which doubled the pedestal after extraction."""
     sizing = sizing or read_sizing()
     size = sizing["switch"]
     if size["units"] % 2:
         raise ValueError(f"the switch needs an even unit count to have a half-size dummy, not {size['units']}")
-    half = "A" * (size["units"] // 2)
     return MosArray(
         name="sampler_switch", polarity="nmos", width=size["finger"], length=size["length"],
-        pattern=[DUMMY + half + "B" * (size["units"] // 2) + half + DUMMY],
+        pattern=[DUMMY + "B" * (size["units"] // 2) + "A" * size["units"] + DUMMY],
         devices={"A": Device("MS", drain="VIN", gate="GATE", source="VHOLD"),
                  "B": Device("MSD", drain="VHOLD", gate="CLKBDD", source="VHOLD")},
         dummy="VHOLD")
@@ -73,8 +77,9 @@ def pull(sizing=None):
     through RPASS, so it sits apart from the devices on BOTTOM."""
     sizing = sizing or read_sizing()
     size = sizing["pull"]
-    row = (DUMMY + "K" * size["kick_units"] + "P" * size["follow_units"] + "W" * size["wide_units"] + DUMMY
-           + "T" * size["pass_units"] + DUMMY)
+    # GATE's bus comes last, beside CLK, which rises with it
+    row = (DUMMY + "T" * size["pass_units"] + DUMMY + "W" * size["wide_units"] + "K" * size["kick_units"]
+           + "P" * size["follow_units"] + DUMMY)
     return MosArray(
         name="sampler_pull", polarity="nmos", width=size["finger"], length=size["length"], pattern=[row],
         devices={"K": Device("MKICK", drain="PGATE", gate="CLK", source="BOTTOM"),
@@ -97,12 +102,14 @@ def rpass(sizing=None):
 
 def weak(sizing=None):
     """The long devices on the bottom plate: the weak input device that ramps the boost, and the
-    narrow pull-down that lets the bottom plate fall no faster than the gate."""
+    narrow pull-down that lets the bottom plate fall no faster than the gate. MIN stands last, so
+    GATE's bus is the outermost, with the dummies' VSS bus as its only neighbour rather than CLKB,
+    which falls as the gate rises."""
     sizing = sizing or read_sizing()
     size = sizing["weak"]
     return MosArray(
         name="sampler_weak", polarity="nmos", width=size["finger"], length=size["length"],
-        pattern=[DUMMY + "I" * size["input_units"] + "N" * size["narrow_units"] + DUMMY],
+        pattern=["N" * size["narrow_units"] + DUMMY + "I" * size["input_units"] + DUMMY],
         devices={"I": Device("MIN", drain="VIN", gate="GATE", source="BOTTOM"),
                  "N": Device("MNARROW", drain="VSS", gate="CLKB", source="BOTTOM")})
 
@@ -190,9 +197,9 @@ def arrays(sizing=None):
     return {instance.cell.name: instance.cell for instance in sampler(sizing).instances}
 
 
-# drawn arrays; the top cell has no floorplan yet, so only its netlist is written
+# drawn arrays, and the top cell with its floorplan
 ARRAYS = {name: (lambda name=name: arrays()[name]) for name in
           ["sampler_switch", "sampler_boost", "sampler_stack", "sampler_pull", "sampler_rpass", "sampler_weak",
            "sampler_logic_n", "sampler_logic_p", "sampler_delay_n", "sampler_delay_p", "sampler_cboost", "sampler_chold",
            "sampler_cdelay", "sampler_cbottom"]}
-BLOCKS = {"sampler": (sampler, None)}
+BLOCKS = {"sampler": (sampler, floorplan.draw)}

@@ -31,29 +31,32 @@ FIXED = {
     "boost": {"finger": 0.5, "length": 0.13, "charge_units": 1, "top_units": 2, "pull_units": 1},
     "stack": {"finger": 0.3, "length": 0.13, "cascode_units": 2, "off_units": 2},
     "pull": {"finger": 0.3, "length": 0.13, "kick_units": 1, "follow_units": 1, "pass_units": 3, "wide_units": 3},
-    "rpass": {"width": 0.5, "length": 8.0, "segments": 1},
+    # RPASS and CBOT were 8 um and a 5 um plate on the schematic; the layout's own 50 fF or so on
+    # BOTTOM then let the bottom plate lag a falling input by 0.27 V, and the gate ran 1.34 V above it
+    "rpass": {"width": 0.5, "length": 3.0, "segments": 1},
     "weak": {"finger": 0.3, "length": 2.0, "input_units": 1, "narrow_units": 1},
     "logic_n": {"finger": 0.3, "length": 0.13},
     "logic_p": {"finger": 0.6, "length": 0.13, "pass_units": 3},
     "delay": {"finger": 0.3, "length": 1.0},
     "cdelay": {"side": 10.0},
-    "cbottom": {"side": 5.0},
+    "cbottom": {"side": 3.0},
 }
 SWITCH_LENGTH = 0.13
 SWITCH_UNITS = 2
 FINGERS = tuple(round(1.0 + 0.25 * step, 2) for step in range(9))
-BOOST_SIDES = tuple(round(10.0 + 0.5 * step, 1) for step in range(21))
+BOOST_SIDES = tuple(round(10.0 + 0.5 * step, 1) for step in range(41))
 HOLD_SIDES = tuple(round(8.0 + 0.25 * step, 2) for step in range(69))
 HOLD_PLATES = 4
 LEVELS = (0.4, 0.65, 0.9)
 SWEEP = (0.4, 1.4, 0.005)
 CHARGE_QUANTITIES = ("cgs", "cgd", "cgsol", "cgdol", "vth")
 
-# targets
+# targets; the wiring allowance is the extracted layout's capacitance on the boosted node, about 53 fF,
+# with a margin
 WORST = "ss_hot"
 RON_TARGET = 220.0
 RON_LIMIT = 250.0
-WIRING = 10e-15
+WIRING = 55e-15
 NOISE_RMS = 0.1e-3
 DROOP_SHARE = 0.1
 GAIN_SHARE = 0.6

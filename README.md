@@ -15,8 +15,9 @@ all seven corners (doc/opamp.rst).
 
 The second block is the bootstrapped sampling switch with its hold capacitor, run with the op-amp as a
 track-and-hold. Its description (`blocks/sampler/cells.py`) and sizing (`blocks/sampler/sizing.py`)
-stand, and its on-resistance, track-and-hold and device-stress benches meet every binding row on the
-schematic at all seven corners (doc/sampler.rst, blocks/sampler/README.rst). Its layout comes next.
+feed the floorplan script `blocks/sampler/floorplan.py`, and its on-resistance, track-and-hold and
+device-stress benches meet every binding row after extraction of both cells at all seven corners
+(doc/sampler.rst, blocks/sampler/README.rst).
 
 ## Commands
 
@@ -27,7 +28,7 @@ schematic at all seven corners (doc/sampler.rst, blocks/sampler/README.rst). Its
 | `make check-rings` | checks every guard ring of every built cell against its description: closed, around its own devices, in its implant or well, covered by Metal1, contacted along its length and tied through metal to its net's pin |
 | `make check-patterns` | extracts every pattern of tests/cases/patterns/ with the kit's KLayout deck and compares it with the netlister, per finger and merged, and reads the finger order back from the device positions |
 | `make check-klayout-lvs` | matches build/gds/opamp.gds against build/cdl/opamp.cdl in the kit's KLayout LVS deck, beside signoff's Magic and Netgen; it fails when the deck cannot run or its report cannot be read |
-| `make picture` | draws doc/opamp_layout.png from the op-amp's GDS with the kit's layer properties |
+| `make picture` | draws doc/opamp_layout.png and doc/sampler_layout.png from the blocks' GDS with the kit's layer properties |
 | `make mc` | runs the offset row with 300 mismatch samples at every corner on the extracted op-amp (`signoff sim signoff/opamp.toml dc --samples 300`, a few minutes on 8 cores); CI runs the 30 samples of the specification instead |
 | `make datasheet` | on a tree without uncommitted changes, builds, runs `signoff run signoff/opamp.toml` and `make mc`, and writes doc/opamp.rst and its Bode plot doc/opamp_bode.png from doc/opamp.rst.in with doc/make_datasheet.py, naming the commit of the runs |
 | `make check-datasheet` | runs the same generator on this build's signoff run into build/doc/, without the 300-sample run; `make check` calls it after signoff |
@@ -37,6 +38,7 @@ schematic at all seven corners (doc/sampler.rst, blocks/sampler/README.rst). Its
 | `python3 benches/sampler/stress_pairs.py build/spice/sampler.spice benches/sampler/stress.sp` | rewrites the probes of the stress bench from the sampler's netlist; `--check` only tells whether they are current, and a test runs that |
 | `python3 benches/sampler/stress_sweep.py benches/sampler/th.sp benches/sampler/stress.sp` | rewrites the stress bench's input (th's input, then one period per full-scale step swept across early track and the hold edge), its sweep grids and the stop of its transient; `--check` only tells whether they are current, and a test runs that |
 | `python3 doc/sampler_figures.py --commit REV` | writes the figure tables of doc/sampler.rst from build/signoff/sampler, the run of `signoff run signoff/sampler.toml` at that commit |
+| `python3 -m blocks.sampler.parasitics build/signoff/sampler/netlists/sampler.spice` | sums the capacitance that extraction puts on the sampler's boosted node (GATE and TOP) and compares it with the wiring allowance of blocks/sampler/sizing.toml |
 | `make characterise` | refits the ACM table of the kit's lv devices, rppd and cap_cmim into build/sizing/devices.toml |
 | `python3 -m spurtile.lef GDS CELL --out LEF --ports NAME:DIRECTION:USE ...` | writes a LEF abstract of a cell; `make` writes build/lef/opamp.lef, and lef/opamp.lef is its committed copy, which signoff compares with the one built |
 | `python3 -m tools.start_point` | runs the loop testbench on the op-amp with the course notes' start point for Cc and Rc, for the sizing report |
@@ -140,6 +142,42 @@ VDD stacks. Seeds 101 to 200 on the same commit drew 91, all matching and passin
 (eight for LU.b, one for the VDD stacks). With the via_per_tap fault applied to a copy, seeds 1 to 100
 gave the same score and seeds 101 to 200 failed DRC twice (the sizings of opamp_v8 and opamp_v9), so
 the probe at seed 1 alone would not have found this fault.
+
+## The sampler top cell
+
+`blocks/sampler/floorplan.py` places the sampler's fourteen arrays in two rows around one routing
+channel, with the hold capacitor at the right. The lower row holds the NMOS arrays and RPASS (DELAYN,
+LOGICN, RPASS, PULL, WEAK, STACK and SWITCH from the left), and the upper row the PMOS arrays with the
+delay, bottom-plate and boost plates (CDELAY, DELAYP, LOGICP, CBOTTOM, BOOST and CBOOST). Both rows
+end at the same x, beside the hold capacitor. Every net except the hold node, the boost plate's top
+and VSS runs on a Metal4 track of the channel, and each array reaches it by a Metal3 riser as in the
+op-amp. A cap_cmim array is reached by a stack on its bus over the strap of its first plate on that
+net.
+
+The tracks come from `plan_channel` in `spurtile/route.py`. A riser that rises on one net and one
+that falls on another closer than the Metal3 spacing would cross, so the rising net takes the lower
+track, and nets whose spans keep the Metal4 spacing share a track by the left-edge rule. Where risers
+would have to cross both ways, the floorplan moves the upper row along by half a track pitch, up to
+twelve steps either way, and refuses the sizing with the nets named after that. Tracks stand 0.8 um
+apart, twice the bus spacing, and GATE has an empty track on either side, because every femtofarad on
+the boosted gate is taken from the boost.
+
+CDELAY, CBOTTOM and the hold capacitor are mirrored, so that the top-plate buses of the first two face
+the channel. The hold capacitor's lowest bus is then VHOLD, and it is placed level with the middle of
+the switch's VHOLD trunk. The hold node is one TopMetal2 wire, 8.3 um long, from that trunk onto the
+bus, and it never enters the channel. TOP rises from the boost well's trunk over the upper row and
+reaches the boost plate's top bus on TopMetal2. The rings of the lower row are strapped on Metal1 to
+the outer ring below them, and the VSS bottom-plate buses of the mirrored plates are stacked down to
+Metal1 and strapped to the outer ring above. VIN, CLK and VDD leave at the left edge on their tracks,
+VHOLD is labelled on its TopMetal2 wire, VSS on the outer ring, and every inner net that the stress
+bench probes on its track (TOP on its TopMetal2 wire). The outer ring's lower-left corner is the
+cell's origin, and lef/sampler.lef is the committed abstract.
+
+Before it returns, the floorplan runs the router's own check of wires, cuts and labels, as the
+op-amp's does. tests/cases/sampler_variants.py draws it on three other sizings (a four-unit switch
+with more boost and stack units, every plate near its least side, and long delay devices with four
+units of each pull device and three RPASS segments), and signoff/arrays.toml holds them to DRC, LVS
+and extraction.
 
 ## Regression set
 
