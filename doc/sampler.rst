@@ -25,7 +25,7 @@ How it works
 The switch MS joins VIN to VHOLD. A boost capacitor CB is charged to VDD during hold, and in track
 it is placed between the bottom plate BOTTOM, which follows VIN, and the switch gate GATE, so the
 gate sits about 1.1 V above the input at every level. The on-resistance then changes only with the
-body effect, from about 180 ohm at 0.4 V to 200 ohm at 0.9 V at the slow hot corner.
+body effect, from about 195 ohm at 0.4 V to 230 ohm at 0.9 V at the slow hot corner after extraction.
 
 Three things keep the devices within 1.32 V. First, the gate's pull-down stack (MCAS on VDD over
 MOFF) ends on BOTTOM instead of VSS, so at the hold edge the gate falls to a bottom plate that is
@@ -100,7 +100,24 @@ Extraction puts the capacitance below on GATE and TOP, from ``python3 -m blocks.
 on the netlist of the signoff run named in the Figures section. A capacitor between GATE and TOP is
 inside the boosted node and is not counted.
 
-.. boosted: written by hand from that run
+=====================================  ==========
+Far net                                Capacitance
+=====================================  ==========
+VSS (the substrate included)           18.7 fF
+BOTTOM                                 7.4 fF
+PGATE                                  7.1 fF
+VDD                                    4.7 fF
+CASC                                   3.1 fF
+CLKB                                   2.9 fF
+CLKBDD                                 2.8 fF
+CLK                                    2.1 fF
+VIN                                    2.1 fF
+VHOLD, PASS, ENB, CLKBD and EN         2.5 fF
+total                                  53.3 fF
+=====================================  ==========
+
+Of the 53.3 fF, 11.2 fF goes to nets that sit near VIN in track (BOTTOM, VHOLD, VIN and PASS), which
+take less charge from the boost than a rail or a clock does.
 
 The sizing's allowance is the capacitance that brings the switch to 250 ohm at ss_hot with VIN at
 0.9 V. Of its 73.0 fF, 16.1 fF is held for the boost well's junction to the substrate, which Magic's
@@ -231,7 +248,7 @@ Figures
 
 .. figures: written by doc/sampler_figures.py from a signoff run; do not edit
 
-Figures of ``signoff run signoff/sampler.toml`` at commit 46c11d6.
+Figures of ``signoff run signoff/sampler.toml`` at commit cddf0bf.
 
 .. list-table::
    :header-rows: 1
@@ -248,74 +265,74 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 46c11d6.
      - ff_hot
    * - linearity (mV)
      - at most 2
-     - schematic
-     - 0.2616
-     - 0.2198
-     - 0.3109
-     - 0.3926
-     - 0.4108
-     - 0.1215
-     - 0.221
+     - layout
+     - 0.2784
+     - 0.2533
+     - 0.3169
+     - 0.4211
+     - 0.4084
+     - 0.1447
+     - 0.2252
    * - gain_error (%)
      - -0.5 to 0.5
-     - schematic
-     - -0.1106
-     - -0.1413
-     - -0.06234
-     - -0.06532
-     - 0.01888
-     - -0.213
-     - -0.1404
+     - layout
+     - -0.1074
+     - -0.1376
+     - -0.06252
+     - -0.06898
+     - 0.01382
+     - -0.2009
+     - -0.135
    * - droop (mV)
      - at most 1
-     - schematic
-     - 0.1217
-     - 0.05138
-     - 0.2917
-     - 0.06767
-     - 0.3405
-     - 0.06378
-     - 0.2291
+     - layout
+     - 0.6887
+     - 0.7267
+     - 0.5951
+     - 0.6753
+     - 0.5674
+     - 0.8018
+     - 0.6312
    * - device_stress (V)
      - at most 1.32
-     - schematic
-     - 1.236
-     - 1.238
+     - layout
      - 1.257
-     - 1.257
-     - 1.289
-     - 1.237
-     - 1.242
+     - 1.264
+     - 1.25
+     - 1.296
+     - 1.294
+     - 1.246
+     - 1.24
    * - on_resistance (ohm)
      - at most 250
-     - schematic
-     - 164.2
-     - 161.8
-     - 189.6
-     - 171.9
-     - 201.8
-     - 150
-     - 189.2
+     - layout
+     - 191.1
+     - 190.4
+     - 214.7
+     - 204.8
+     - 230.4
+     - 174.3
+     - 206.6
    * - ron_flatness (stretch) (%)
      - at most 5
-     - schematic
-     - 13.86
-     - 16.48
-     - 11.61
-     - 17.09
-     - 12.31
-     - 14.54
-     - 11.06
+     - layout
+     - 19.11
+     - 22.15
+     - 15.98
+     - 22.8
+     - 16.81
+     - 20.35
+     - 14.77
    * - pedestal (stretch) (mV)
      - at most 1
-     - schematic
-     - 1.076
-     - 1.195
-     - 0.9394
-     - 1.05
-     - 0.7953
-     - 1.372
-     - 1.105
+     - layout
+     - 0.6293
+     - 0.7225
+     - 0.5419
+     - 0.6465
+     - 0.4439
+     - 0.8181
+     - 0.652
 
 .. list-table::
    :header-rows: 1
@@ -325,51 +342,54 @@ Figures of ``signoff run signoff/sampler.toml`` at commit 46c11d6.
      - Voltage (V)
      - Devices
    * - tt
-     - BOTTOM to CLKBD
-     - 1.2364
-     - MWIDE gate-source
+     - EN to VSS
+     - 1.2572
+     - MENBN gate-source, MNOR1N drain-source, MNOR2N drain-source
    * - tt_cold
-     - BOTTOM to CASC
-     - 1.2382
-     - MOFF drain-source
+     - EN to VSS
+     - 1.2641
+     - MENBN gate-source, MNOR1N drain-source, MNOR2N drain-source
    * - tt_hot
-     - GATE to VIN
-     - 1.2571
-     - MS gate-drain, MIN gate-drain
+     - EN to VSS
+     - 1.2500
+     - MENBN gate-source, MNOR1N drain-source, MNOR2N drain-source
    * - ss_cold
      - GATE to VIN
-     - 1.2566
+     - 1.2963
      - MS gate-drain, MIN gate-drain
    * - ss_hot
      - GATE to VIN
-     - 1.2892
+     - 1.2937
      - MS gate-drain, MIN gate-drain
    * - ff_cold
-     - BOTTOM to CLKBD
-     - 1.2370
-     - MWIDE gate-source
+     - EN to VSS
+     - 1.2464
+     - MENBN gate-source, MNOR1N drain-source, MNOR2N drain-source
    * - ff_hot
-     - BOTTOM to CLKBD
-     - 1.2418
-     - MWIDE gate-source
+     - EN to VSS
+     - 1.2398
+     - MENBN gate-source, MNOR1N drain-source, MNOR2N drain-source
 
 .. end of figures
 
-Every binding row holds on the schematic at all seven corners. The rows stand open on the pending
-list only because the sampler is not laid out yet, and signoff judges a row on the extracted
-netlists of both cells.
+Every binding row holds after extraction of both cells at all seven corners, and that run ended
+SIGNOFF PASS with both faults caught (hold_leak at 147 to 209 mV of droop, boost_well_on_vdd at 1.6
+to 5.4 kohm). The closest rows are the on-resistance, 230.4 ohm at ss_hot against 250, the device
+stress, 1.296 V at ss_cold against 1.32, and the droop, 0.80 mV at ff_cold against 1.
 
-The largest device voltage is 1.289 V at ss_hot, 31 mV inside the limit, from GATE to VIN (MS and
-MIN gate-drain) on a full-scale fall that starts 0.125 ns after CLK starts to fall. There the gate
-is still high while the input has already moved. GATE to VIN is also the largest pair at tt_hot and
-ss_cold, on the fall that starts with CLK, and at the other corners it lies between the bottom
-plate and a clock net, 36 to 42 mV past the 1.2 V swing. The stress bench's grid against finer
-ones is given above.
+The largest device voltage is GATE to VIN (MS and MIN gate-drain) at the slow corners, on the
+full-scale falls where the gate is still boosted while the input has already moved. At the other
+corners it is EN to VSS, 40 to 64 mV past the 1.2 V swing. EN is driven by the minimum NOR, and after
+extraction it couples 7.6 fF to CLKB and 5.8 fF to CLKBD, both of which rise at the hold edge, where
+EN falls. We take that coupling to be the cause of the overshoot, but we have not traced it in a
+waveform. The stress bench's grid against finer ones is given above, on the schematic.
 
 Input steps against the clock
 -----------------------------
 
-The sweep of the stress bench was run once more outside CI, on the deck that ``signoff sim`` writes
+This study ran on the schematic before the layout, with the 19 um boost plate. The sweep itself is
+part of the stress bench in every signoff run, and its largest pairs after extraction are given in
+the Figures section. The sweep of the stress bench was run once more outside CI, on the deck that ``signoff sim`` writes
 at commit 46c11d6 with the peak of every probed pair taken over each track window (99 to 150 ns into
 a period) and each hold window (596 to 620 ns). The table gives the largest pair over the falls in
 track, the rises in track, and the steps near the hold edge, for the circuit of commit 82b0f3c, in
@@ -432,12 +452,24 @@ it falls through MCAS and MOFF, so an input that moves faster than either leaves
 sampler therefore needs an input that takes at least 1 ns for a 0.5 V step. A 1 MS/s signal needs
 far less, since a full-scale sine at the 500 kHz Nyquist frequency slews at 0.8 V/us.
 
-The pedestal misses its 1 mV stretch row at five corners, by up to 0.37 mV at ff_cold. The hold
-capacitor is sized for the gain error, and the sizing's charge estimate puts 1 mV at about 2.1 pF,
-more than the 1.72 pF that the four plates give at ff_cold. The flatness of the on-resistance, 11
-to 17 percent against 5, follows from the body effect of MS. The area row needs the layout.
+After extraction the pedestal meets its 1 mV stretch row at every corner, 0.44 mV (ss_hot) to
+0.82 mV (ff_cold). The first layout put MSD between the two halves of MS, so GATE's bus ran between
+the end dummies' VHOLD bus and CLKBDD's, and 1.2 fF from GATE onto the hold node gave 1.47 to 2.06 mV.
+With MSD at the left end the bus is the outermost, GATE to VHOLD is 0.38 fF, and CLKBDD, which rises
+after the gate has fallen, now couples 1.06 fF onto the hold node in the other direction.
 
-The droop is largest at the hot corners (0.34 mV at ss_hot). An earlier ordering of the levels,
-run at tt_hot with the hold node written out, showed that most of it is the hold node itself moving
-while VIN changes during hold: 0.44 mV up while VIN fell from 0.9 V to 0.4 V, and 0.10 to 0.15 mV
-down when VIN rose. That coupling has not been traced to its devices yet.
+The flatness of the on-resistance, 14.8 to 22.8 percent against the 5 percent stretch row, follows
+from the body effect of MS and is worse than on the schematic (11 to 17 percent), because the layout's
+capacitance on the boosted node takes more of the boost at 0.9 V than at 0.4 V. A larger boost plate
+lowers the resistance but hardly its spread, and it raises the stress on a falling input. Meeting
+5 percent would need a switch whose threshold does not follow VIN, for example with its body
+bootstrapped as well, which this circuit does not do. The area row is discussed with the layout.
+
+On the schematic the droop was largest at the hot corners (0.34 mV at ss_hot). An earlier ordering of
+the levels, run at tt_hot with the hold node written out, showed that most of it is the hold node
+itself moving while VIN changes during hold: 0.44 mV up while VIN fell from 0.9 V to 0.4 V, and 0.10
+to 0.15 mV down when VIN rose. After extraction the droop is 0.57 to 0.80 mV, largest at ff_cold.
+Extraction puts 3.0 fF between VIN and VHOLD, 2.7 fF of it inside the switch array, where the VIN and
+VHOLD stripes of MS alternate. By charge division alone, a 0.5 V jump of VIN on 3.0 fF moves 1.77 pF
+by 0.85 mV, which is the size of the extracted droop. We did not rerun the hold node's waveform
+after extraction to confirm that split.

@@ -68,7 +68,8 @@ def tables(rows, run, commit, netlist):
     lines += [f"     - {corner}" for corner in corners]
     for spec in specification["spec"]:
         values = {row["where"]: row for row in rows if row["row"] == spec["name"]}
-        if not values:
+        # the area has one value for the cell, not one a corner, and the datasheet gives it with the layout
+        if not set(values) & set(corners):
             continue
         limit = " to ".join(f"{spec[key]:g}" for key in ("min", "max") if key in spec)
         kind = "at least" if "min" in spec and "max" not in spec else "at most" if "max" in spec and "min" not in spec else ""

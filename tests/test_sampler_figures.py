@@ -65,3 +65,11 @@ def test_log_without_probes_fails(tmp_path):
     run = run_folder(tmp_path, {"tt": "stress_v = 1.2\n"})
     with pytest.raises(figures.FiguresError, match="no stress probes"):
         figures.stress_peak(run, "tt", NETLIST)
+
+
+def test_row_without_corner_values_is_left_out(tmp_path):
+    run = run_folder(tmp_path, {})
+    with open(run / "spec" / "values.csv", "a") as handle:
+        handle.write("area,the bounding box of sampler,10829.4,um2,layout\n")
+    text = "\n".join(figures.tables(figures.read_values(run), run, "abc1234", NETLIST))
+    assert "device_stress" in text and "area" not in text

@@ -174,15 +174,21 @@ bench probes on its track (TOP on its TopMetal2 wire). The outer ring's lower-le
 cell's origin, and lef/sampler.lef is the committed abstract.
 
 Before it returns, the floorplan runs the router's own check of wires, cuts and labels, as the
-op-amp's does. tests/cases/sampler_variants.py draws it on three other sizings (a four-unit switch
-with more boost and stack units, every plate near its least side, and long delay devices with four
-units of each pull device and three RPASS segments), and signoff/arrays.toml holds them to DRC, LVS
-and extraction.
+op-amp's does. tests/cases/sampler_variants.py draws it on five other sizings, and signoff/arrays.toml
+holds them to DRC, LVS and extraction. The first three are a four-unit switch with more boost and stack
+units, every plate near its least side, and long delay devices with four units of each pull device
+and three RPASS segments. The other two came from `make probe-sizings BLOCK=sampler` at seeds 1 to
+40, which first drew 34 sizings, all matching in the kit's KLayout LVS deck, and refused 6 for risers
+that crossed both ways in the channel. Fourteen of the drawn ones failed DRC, because a switch finger
+of an odd number of 5 nm steps put the hold plates half a grid step off (sampler_v4). The hold
+plates now snap to the grid, and the upper row moves along until the channel can be planned
+(sampler_v5 needs that). At commit cddf0bf the same seeds drew all 40 sizings, every one matching and
+clean in signoff's DRC.
 
 ## Regression set
 
 signoff/arrays.toml holds sixteen small arrays described in tests/cases/arrays.py, built by `make`
-beside the blocks, the nine op-amp variants and one routed cell. Six of the arrays once failed DRC or LVS in a random probe: a dummy between units of one
+beside the blocks, the nine op-amp variants, the five sampler variants and one routed cell. Six of the arrays once failed DRC or LVS in a random probe: a dummy between units of one
 source, rows of unequal width, PMOS rows without a dummy on a declared dummy net, and cap_cmim plates
 1.14 um wide. Six cover minimum sizes, two rows, a dummy in mid-row and a PMOS on a declared well, and
 four are rppd and cap_cmim arrays at minimum size and in two rows, with two interleaved devices,
@@ -221,12 +227,13 @@ stretch without one. It found Rc's ring of the third op-amp variant tied to VSS 
 substrate, because the strap down to the bias ring missed a bias row narrower than the arrays above
 it, and the floorplan now straps Rc up to the outer ring in that case.
 
-`make check-patterns` draws every pattern of tests/cases/patterns/patterns.py (the op-amp's arrays,
-the sixteen regression arrays and the arrays of the nine variants) into one GDS, which the kit's
-KLayout deck extracts once, without simplification and with the position of every device. For each
-pattern, the netlister's CDL and the extraction must hold the same devices, counted per gate finger
-(a two-finger unit is two fingers) and again after parallel devices are merged on both sides by one
-rule (one model and length, the same nets on the same terminals, source and drain either way round).
+`make check-patterns` draws every pattern of tests/cases/patterns/patterns.py (the op-amp's and the
+sampler's arrays, the sixteen regression arrays and the arrays of the nine op-amp and five sampler
+variants) into one GDS, which the kit's KLayout deck extracts once, without simplification and with
+the position of every device. For each pattern, the netlister's CDL and the extraction must hold the
+same devices, counted per gate finger (a two-finger unit is two fingers) and again after parallel
+devices are merged on both sides by one rule (one model and length, the same nets on the same
+terminals, source and drain either way round).
 Devices with every terminal on one net are set aside on both sides and counted, because the deck
 drops them. The readback then names each extracted device by its nets and reads the rows from the top
 down and each row from the left, so `DABBAD` with its first two units swapped reads `DBABAD`. The
