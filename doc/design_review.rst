@@ -211,3 +211,45 @@ Input steps at other moments than th's found one more case on the schematic, and
      - The sizing now called opamp_v7, one of 15 random sizings tried outside make probe-sizings, was accepted by the floorplan and failed V3.b in signoff's DRC at (76.142, 17.215) um, while LVS was clean. M6's OUT riser and Cc's OUT wire stood 0.265 um apart on the OUT track, and the track put a Via3 on each, 0.075 um apart against 0.22 um. The router's own check judged metal spacing only, and make probe-sizings ran the kit's LVS deck only. The committed op-amp and the six earlier variants held no such pair: their layouts are the same before and after the fix.
      - A Metal4 track puts one Via3 on risers of one net closer than the Via3 pitch (0.41 um), and the Metal3 join across the track carries the others. The router's check remembers every cut of its stacks, as drawn on the 5 nm grid, and refuses cuts of any nets closer than V1.b, Vn.b, TV1.b or TV2.b, or overlapping, with a ValueError that names the layer and the place in the cell's coordinates. make probe-sizings runs signoff's DRC on every drawn sizing.
      - The sizing as opamp_v7, two more that the probe of make probe-sizings found at seeds 157 and 163 when run on a copy with the via_per_tap fault (taps 0.115 and 0.4 um apart, whose cuts overlapped or stood 0.21 um apart) as opamp_v8 and opamp_v9, and the routed cell close_taps, all in signoff/arrays.toml (DRC, LVS, extraction), the via_per_tap fault, which puts a Via3 on every tap again and must fail DRC of close_taps, and tests/test_route.py, which holds two cuts at exactly the kit's spacing and 5 nm closer on each cut layer and finds the old track refused on opamp_v7, opamp_v8 and opamp_v9 at the places where the kit's deck flagged them.
+
+
+Cases of the sampler's layout
+-----------------------------
+
+Not a review round: cases that the first extraction of the sampler and the sampler's sizing probe
+found, recorded here because they changed the plan's allowances and the floorplan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 32 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 20
+     - high
+     - The sizing left 10.7 fF on the boosted node for wiring. Extraction of the first layout put 54 fF on GATE and TOP, about 30 fF of it inside the arrays' own buses, and the switch reached 301 ohm at ss_hot (239.9 to 301.1 ohm over the seven corners).
+     - The wiring allowance is 55 fF, the layout's figure with a margin, and the sizing chose a 25.5 um boost plate in place of 19 um. GATE takes a channel track with an empty track either side, the channel's tracks stand twice the bus spacing apart, and MIN, MFOLLOW and MS put GATE's bus outermost.
+     - spec:on_resistance after extraction at all seven corners (230.4 ohm at ss_hot at cddf0bf), and python3 -m blocks.sampler.parasitics against the allowance in blocks/sampler/sizing.toml (53.3 fF against 56.9 fF)
+   * - 21
+     - high
+     - With the larger boost, the layout's 57 fF on BOTTOM let the bottom plate lag a 1 ns fall of VIN by 0.27 V behind RPASS (8 um) and CBOT (5 um), and GATE ran 1.339 V above VIN at ss_hot.
+     - RPASS is 3 um and CBOT a 3 um plate, chosen on signoff's extracted ss_hot deck with only those lines changed (GATE to VIN 1.285 V, GATE to VHOLD 1.166 V).
+     - spec:device_stress after extraction at all seven corners (1.296 V at ss_cold at cddf0bf)
+   * - 22
+     - low
+     - With MSD between the halves of MS, GATE's bus ran beside the end dummies' VHOLD bus, and 1.2 fF from GATE onto the hold node took the pedestal after extraction to 1.47 to 2.06 mV, past its stretch row.
+     - MSD stands at the left end of the switch array, so GATE's bus is the outermost (0.38 fF onto VHOLD).
+     - th.pedestal_mv after extraction (0.44 to 0.82 mV at cddf0bf)
+   * - 23
+     - medium
+     - make probe-sizings BLOCK=sampler at seeds 1 to 40 drew 34 sizings and refused 6 whose channel risers crossed both ways. Fourteen of the drawn ones failed DRC (Offgrid), because a switch finger of an odd number of 5 nm steps put the hold plates half a grid step off. The boost_well_on_vdd fault then stopped the floorplan with a KeyError, because TOP on a single bus has no trunk.
+     - The hold plates snap to the grid, the upper row moves along by half a track pitch until the channel can be planned, and TOP rises on its riser, trunk or not.
+     - sampler_v4 and sampler_v5 in signoff/arrays.toml, tests/test_sampler_floorplan.py, and the probe at seeds 1 to 40 on the tree of cddf0bf (40 drawn, all matching and clean in DRC)
+   * - 24
+     - medium
+     - With the 25.5 um boost plate the schematic's th run stopped at tt on a too small time step at the op-amp's IBIAS node on the hold edge at 6.6 us, with Gear integration at a relative tolerance of 5e-4. The extracted runs did not.
+     - th and stress run at a relative tolerance of 2e-4, with which th finished on the schematic at all seven corners.
+     - tests/test_th_bench.py, which runs th on the schematic at tt
