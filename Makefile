@@ -1,23 +1,44 @@
-PYTHON ?= python3
+# The library and its Python packages live in a virtual environment in the clone, made from
+# pyproject.toml by the first make and again whenever pyproject.toml changes. PYTHON=python3 on the
+# command line uses an environment of your own instead.
+VENV := .venv
+PYTHON_FOR_VENV ?= python3
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/pyproject.toml
+endif
+KIT := ihp-sg13g2
 BLOCKS := opamp sampler
 CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
 SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py tests/cases/sampler_variants.py \
 	tests/cases/routes.py
 
-.PHONY: all layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs picture \
-	mc datasheet check-datasheet check-rings check-patterns probe-sizings
+.PHONY: all kit layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs \
+	picture mc datasheet check-datasheet check-rings check-patterns probe-sizings
 
 all: layouts
 
-layouts:
+# the kit is looked for before anything is written
+kit:
+	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set; set it to the folder that holds the $(KIT) kit" >&2; exit 2; }
+	@test -d "$$PDK_ROOT/$(KIT)" || { echo "make: PDK_ROOT is $$PDK_ROOT, which holds no $(KIT) kit" >&2; exit 2; }
+
+# the copy of pyproject.toml in the environment says what it was made from
+$(VENV)/pyproject.toml: pyproject.toml | kit
+	rm -rf $(VENV)
+	$(PYTHON_FOR_VENV) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	cp pyproject.toml $@
+
+layouts: kit $(SETUP)
 	$(PYTHON) -m spurtile.build $(SOURCES) --out build
 
 # sizing is rerun only on request; make builds from the committed blocks/*/sizing.toml
-sizing:
+sizing: kit $(SETUP)
 	$(PYTHON) -m blocks.opamp.sizing --out build/sizing/opamp.toml --work build/sizing/opamp
 	$(PYTHON) -m blocks.sampler.sizing --out build/sizing/sampler.toml --work build/sizing/sampler
 
-characterise:
+characterise: kit $(SETUP)
 	$(PYTHON) -m spurtile.sizing.characterise --limits signoff/opamp.limits.toml --out build/sizing/devices.toml \
 		--work build/sizing/characterise
 
@@ -31,7 +52,7 @@ check-rings: layouts
 	$(PYTHON) -m spurtile.checks.rings $(SOURCES) --build build
 
 # draws its own patterns into build/patterns, so it needs no other build
-check-patterns:
+check-patterns: kit $(SETUP)
 	$(PYTHON) -m spurtile.checks.patterns tests/cases/patterns/patterns.py --out build/patterns
 
 # the datasheets' pictures of the layouts; doc/opamp_layout.png and doc/sampler_layout.png are committed
@@ -44,7 +65,7 @@ mc: layouts
 	signoff sim signoff/opamp.toml dc --samples 300
 
 # The datasheet names the commit of its runs, so it is made only from a tree without changes.
-datasheet:
+datasheet: kit $(SETUP)
 	@test -z "$$(git status --porcelain)" || { echo "datasheet: commit the changes first, the datasheet names the commit of its runs" >&2; exit 1; }
 	$(MAKE) layouts
 	signoff run signoff/opamp.toml
@@ -52,7 +73,7 @@ datasheet:
 	$(PYTHON) doc/make_datasheet.py --run build/signoff/opamp --mc build/signoff/opamp.sim.dc --commit $$(git rev-parse --short HEAD)
 
 # the generator on this build's own run, into build/doc, so a change in signoff's report shows at once
-check-datasheet:
+check-datasheet: kit $(SETUP)
 	$(PYTHON) doc/make_datasheet.py --run build/signoff/opamp --out build/doc/opamp.rst --bode build/doc/opamp_bode.png \
 		--commit $$(test -z "$$(git status --porcelain 2>/dev/null)" && git rev-parse --short HEAD 2>/dev/null || echo working-tree)
 
@@ -65,13 +86,13 @@ signoff: layouts
 pending:
 	@cat signoff/pending
 
-probe:
+probe: kit $(SETUP)
 	$(PYTHON) -m tools.probe_arrays --count 60 --seed 1 --out build/probe
 
 # the op-amp floorplan on 100 random sizings, each matched in the kit's KLayout LVS deck, and signoff's DRC
 # (the kit's KLayout DRC deck) on every drawn one; a score, not a gate. BLOCK=sampler probes the sampler's
 # floorplan instead, into build/probe_sizings_sampler
-probe-sizings:
+probe-sizings: kit $(SETUP)
 	$(PYTHON) -m tools.probe_sizings --block $(or $(BLOCK),opamp) --count 100 --seed 1 --workers 4 \
 		--out build/probe_sizings$(if $(filter-out opamp,$(or $(BLOCK),opamp)),_$(BLOCK))
 

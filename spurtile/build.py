@@ -39,6 +39,7 @@ def build(arrays, gds_folder, spice_folder, cdl_folder, blocks=None, lef_folder=
         made.append((name, block, drawing, floorplan(drawing, block)))
     for folder in (gds_folder, spice_folder, cdl_folder):
         folder.mkdir(parents=True, exist_ok=True)
+    abstracts = 0
     for name, array, drawing, cell in made:
         netlist.write(array, spice_folder / f"{name}.spice")
         netlist.write(array, cdl_folder / f"{name}.cdl", "cdl")
@@ -50,6 +51,8 @@ def build(arrays, gds_folder, spice_folder, cdl_folder, blocks=None, lef_folder=
         if getattr(array, "pins", None) and lef_folder is not None:
             pins = [(port, *array.pins[port]) for port in array.ports]
             print(f"{name}: {lef.write(gds_folder / f'{name}.gds', name, lef_folder / f'{name}.lef', pins)}")
+            abstracts += 1
+    return len(made), abstracts
 
 
 def load(source):
@@ -85,8 +88,16 @@ def main(argv=None):
                         help="modules or files that hold ARRAYS, such as blocks.opamp.cells or tests/cases/arrays.py")
     parser.add_argument("--out", default="build", type=Path)
     options = parser.parse_args(argv)
-    arrays, blocks = descriptions(options.blocks)
-    build(arrays, options.out / "gds", options.out / "spice", options.out / "cdl", blocks, options.out / "lef")
+    folders = {kind: options.out / kind for kind in ("gds", "spice", "cdl", "lef")}
+    try:
+        arrays, blocks = descriptions(options.blocks)
+        cells, abstracts = build(arrays, folders["gds"], folders["spice"], folders["cdl"], blocks, folders["lef"])
+    except (ValueError, FileNotFoundError, ModuleNotFoundError) as error:
+        # a description that cannot be drawn is refused before the first file is written
+        print(f"build: {error}; nothing was written", file=sys.stderr)
+        return 2
+    print(f"build: {cells} cell{'' if cells == 1 else 's'}; GDS in {folders['gds']}/, SPICE in {folders['spice']}/, "
+          f"CDL in {folders['cdl']}/, {abstracts} LEF abstract{'' if abstracts == 1 else 's'} in {folders['lef']}/")
     return 0
 
 

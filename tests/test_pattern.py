@@ -82,9 +82,9 @@ def test_build_fails_on_a_missing_file():
         build.load("tests/cases/nothing.py")
 
 
-def test_build_refuses_a_cell_name_twice(tmp_path):
-    with pytest.raises(ValueError, match="already taken"):
-        build.main(["tests/cases/arrays.py", "tests/cases/arrays.py", "--out", str(tmp_path)])
+def test_build_refuses_a_cell_name_twice(tmp_path, capsys):
+    assert build.main(["tests/cases/arrays.py", "tests/cases/arrays.py", "--out", str(tmp_path)]) == 2
+    assert "already taken" in capsys.readouterr().err
     assert not any(tmp_path.rglob("*.*"))
 
 

@@ -13,6 +13,7 @@ from spurtile import build, kitlvs, layout, netlist, tech
 from spurtile.block import Block, Instance
 from spurtile.checks import rings as ring_check
 from spurtile.passive import PassiveArray, Resistor
+from test_floorplan import labels
 
 ROOT = Path(__file__).resolve().parent.parent
 variants = build.load(str(ROOT / "tests" / "cases" / "sampler_variants.py"))
@@ -24,15 +25,10 @@ def top(block=None):
     return drawing, block, floorplan.draw(drawing, block)
 
 
-def labels(drawing, cell):
-    found = {}
-    for metal, text in tech.TEXT.items():
-        pieces = db.Region(cell.begin_shapes_rec(drawing.layer(*metal)))
-        for shape in cell.shapes(drawing.layer(*text)).each():
-            point = shape.text.trans.disp
-            on_metal = not pieces.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
-            found.setdefault(shape.text.string, []).append((metal, point, on_metal))
-    return found
+def label_points(drawing, cell):
+    """Each label of the top cell by net, as (metal, position)."""
+    return {shape.text.string: (metal, shape.text.trans.disp) for metal, text in tech.TEXT.items()
+            for shape in cell.shapes(drawing.layer(*text)).each()}
 
 
 def probed():
@@ -56,23 +52,23 @@ def test_ports_and_probed_nets_are_labelled_on_metal():
     found = labels(drawing, cell)
     for net in block.ports + probed():
         assert net in found, net
-        assert all(on_metal for _, _, on_metal in found[net]), net
+        assert all(on_metal for _, on_metal in found[net]), net
 
 
 def test_hold_node_stays_below_the_channel():
     # the hold node runs on TopMetal2 from the switch to the hold plates, under every channel track
     drawing, _, cell = top()
-    found = labels(drawing, cell)
-    (metal, hold, _), = found["VHOLD"]
+    found = label_points(drawing, cell)
+    metal, hold = found["VHOLD"]
     assert metal == tech.TOPMETAL2
-    tracks = [point.y for net, places in found.items() for layer, point, _ in places if layer == tech.METAL4]
+    tracks = [point.y for layer, point in found.values() if layer == tech.METAL4]
     assert tracks and hold.y + 2 * floorplan.PITCH < min(tracks)
 
 
 def test_hold_node_route_is_short():
     drawing, block, cell = top()
     wire = db.Region(cell.shapes(drawing.layer(*tech.TOPMETAL2)))
-    (_, hold, _), = labels(drawing, cell)["VHOLD"]
+    _, hold = label_points(drawing, cell)["VHOLD"]
     piece = next(polygon for polygon in wire.each() if polygon.bbox().contains(hold))
     # the switch's trunk to the hold plates' bus, across one gap between arrays
     assert piece.bbox().height() == tech.TM2_A * 1000

@@ -6,6 +6,30 @@ with one string per row, and the nets of each letter. From that one description 
 tiles the GDS with its straps, buses and guard ring, and the netlister writes the SPICE. The netlister
 never reads geometry, so the extraction of the GDS held against its SPICE is a real check of both.
 
+## Set-up
+
+These must be on the machine first:
+
+| What | Where |
+|---|---|
+| the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
+| `signoff`, the sign-off command of the design machines | on PATH |
+| KLayout, and `$PYTHON_EXE`, a Python with the `klayout` module for the kit's KLayout decks | on PATH |
+| Magic, Netgen and ngspice | on PATH |
+| make, patch and Python 3.11 or later with venv | apt packages `make`, `patch` and `python3-venv` |
+
+Then, in a fresh clone:
+
+    make
+    make check
+
+`make` makes a virtual environment in `.venv/` with the library and its Python packages from
+pyproject.toml, when it is missing or pyproject.toml has changed, and then builds every layout and
+netlist from source into build/. `make check` runs the tests and the own checks and signs off every
+configuration in signoff/. To put the library in an environment of your own instead, run
+`python3 -m pip install -e ".[test]"` there and give `PYTHON=python3` to every make. Both commands
+were run with Python 3.11.7, and `make` with the test suite with 3.13.5 (`PYTHON_FOR_VENV=python3.13`).
+
 The first block is the two-stage Miller op-amp of the two-stage op-amp course notes. It is sized in
 Python from the inversion-coefficient equations and ngspice operating points (`blocks/opamp/sizing.py`
 on the shared `spurtile/sizing/`, see doc/sizing.rst), and its description in `blocks/opamp/cells.py`
@@ -19,11 +43,35 @@ feed the floorplan script `blocks/sampler/floorplan.py`, and its on-resistance, 
 device-stress benches meet every binding row after extraction of both cells at all seven corners
 (doc/sampler.rst, blocks/sampler/README.rst).
 
+## A first array
+
+This builds a matched NMOS pair in one `DABBAD` row from Python, with a dummy at each end, and writes
+its GDS and SPICE into the current folder:
+
+```python
+from spurtile import build, layout, netlist
+from spurtile.pattern import Device, MosArray
+
+pair = MosArray(name="first_pair", polarity="nmos", width=2.0, length=0.5, pattern=["DABBAD"],
+                devices={"A": Device("M1", drain="OUTN", gate="INP", source="TAIL"),
+                         "B": Device("M2", drain="OUTP", gate="INN", source="TAIL")})
+drawing = layout.new_layout()
+drawn = build.draw(drawing, pair)
+layout.write_gds(drawing, drawn.cell, "first_pair.gds")
+netlist.write(pair, "first_pair.spice")
+print(f"{pair.name}: ports {' '.join(pair.ports)}, {drawn.ring.kind} ring on {drawn.ring.net}")
+```
+
+It prints `first_pair: ports INP OUTN TAIL INN OUTP VSS, psub ring on VSS`. The dummies' gates and
+outer diffusions sit on VSS, the rail of an NMOS array, and the p+ ring around the array is tied to
+it. A letter that no device is given, or a kit other than ihp-sg13g2, is refused with the reason
+before any file is written.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck, and the op-amp's LEF abstract) |
+| `make` | makes `.venv/` where it is missing or older than pyproject.toml, then builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck, and the blocks' LEF abstracts), and ends with a line that names the folders and the number of cells |
 | `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `make check-rings`, `make check-patterns`, `signoff run` on every configuration in signoff/ and `make check-datasheet` |
 | `make check-rings` | checks every guard ring of every built cell against its description: closed, around its own devices, in its implant or well, covered by Metal1, contacted along its length and tied through metal to its net's pin |
 | `make check-patterns` | extracts every pattern of tests/cases/patterns/ with the kit's KLayout deck and compares it with the netlister, per finger and merged, and reads the finger order back from the device positions |
@@ -52,9 +100,11 @@ DRC, LVS with Magic and Netgen, parasitic extraction and the benches at every co
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands on signoff/pending, which CI prints on every run.
 
-The library also needs KLayout's Python module (`klayout` on PyPI), numpy, pytest and matplotlib (for the datasheet's Bode plot), and the IHP
-SG13G2 kit under `$PDK_ROOT` with `$PYTHON_EXE` able to run its KLayout decks. `.ci/run` installs the
-Python packages and checks that the tools are on PATH.
+The library also needs KLayout's Python module (`klayout` on PyPI) and numpy, and its tests pytest and
+matplotlib (for the datasheet's Bode plot). pyproject.toml is the one list of them, and `make`
+installs them into `.venv/`. `.ci/run` installs the apt packages of the set-up, checks that the tools
+are on PATH, and runs `make check` in a fresh environment, so a package that the project imports
+without naming it in pyproject.toml fails CI.
 
 ## Layout of an array
 
