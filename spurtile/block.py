@@ -50,3 +50,10 @@ class Block:
 
     def cells(self):
         return list({instance.cell.name: instance.cell for instance in self.instances}.values())
+
+    def rename(self, name):
+        """Give the block, and every array named after it, a name of its own, so that one layout or signoff
+        run can hold several sizings of one block (opamp_pair of a block renamed v1 becomes v1_pair)."""
+        for cell in self.cells():
+            cell.name = name + cell.name.removeprefix(self.name)
+        self.name = name

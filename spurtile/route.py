@@ -184,6 +184,19 @@ class Router:
             raise ValueError(f"{name}: the floorplan joins " + " and ".join(
                 f"{net} (labelled at {place(point)})" for net, point in shorted))
 
+    def finish(self, name):
+        """Verify the cell's wiring, merge its shapes and move the lower-left corner of its bounding box, the
+        outer ring's, to the origin; returns the cell."""
+        canvas = self.canvas
+        corner = canvas.bbox().p1
+        self.verify(name, corner)
+        canvas.merge()
+        canvas.cell.transform(db.Trans(-corner.x, -corner.y))
+
+        # the transform leaves the instance tree unsorted, and a Region read from the cell needs it sorted
+        canvas.layout.update()
+        return canvas.cell
+
     @staticmethod
     def locate(name, drawn, left, bottom, nets=None, flip=False, array=None):
         """Where `place` would put an array, without drawing it."""
@@ -196,7 +209,6 @@ class Router:
         the x axis if `flip`. `nets` maps its ports to the block's nets, and its trunks are remembered on
         those. A cap_cmim array placed with its description `array` can be reached at its plates."""
         placed = self.locate(name, drawn, left, bottom, nets, flip, array)
-        drawn = placed.drawn
         self.canvas.cell.insert(db.CellInstArray(drawn.cell.cell_index(), placed.transform))
         half = drawn.trunk_width // 2
         for net, x in drawn.trunks.items():

@@ -91,7 +91,6 @@ class Probed:
     config: str
 
 
-# the block's name is also the prefix of its arrays' cell names
 BLOCKS = {"opamp": Probed(opamp_cells.opamp, opamp_floorplan, opamp_sizing, "probe_sizings"),
           "sampler": Probed(sampler_cells.sampler, sampler_floorplan, sampler_sizing, "probe_sizings_sampler")}
 
@@ -101,9 +100,7 @@ def try_one(seed, folder, block="opamp"):
     probed = BLOCKS[block]
     name = f"probe_{seed:03d}"
     description = probed.describe(probed.sizing(random.Random(seed)))
-    description.name = name
-    for instance in description.instances:
-        instance.cell.name = name + instance.cell.name.removeprefix(block)
+    description.rename(name)
     try:
         drawing = layout.new_layout()
         cell = probed.floorplan.draw(drawing, description)

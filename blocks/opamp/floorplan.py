@@ -5,8 +5,6 @@ mirror load, M6, Rc and Cc from left to right. Metal3 runs vertically and Metal4
 the arrays' own Metal2 buses and Metal3 trunks, and Rc reaches Cc's top plate on TopMetal2. An outer p+
 ring on VSS closes the block, and its lower-left corner is the cell's origin."""
 
-import klayout.db as db
-
 from spurtile import build, rings, tech
 from spurtile.layout import Canvas, nm
 from spurtile.route import SPACE, WIRE, Router
@@ -138,11 +136,4 @@ def draw(layout, block):
 
     # two nets too close on one metal, cuts too close on one cut layer, or nets joined anywhere refuse the
     # sizing before any file is written; the outer ring's lower-left corner becomes the origin
-    corner = canvas.bbox().p1
-    router.verify(block.name, corner)
-    canvas.merge()
-    canvas.cell.transform(db.Trans(-corner.x, -corner.y))
-
-    # the transform leaves the instance tree unsorted, and a Region read from the cell needs it sorted
-    layout.update()
-    return canvas.cell
+    return router.finish(block.name)

@@ -7,8 +7,6 @@ TopMetal2 without entering the channel. The boost plate's top reaches the boost 
 the upper row on TopMetal2. An outer p+ ring on VSS closes the block, and its lower-left corner is the
 cell's origin."""
 
-import klayout.db as db
-
 from spurtile import build, rings, tech
 from spurtile.layout import Canvas, nm, snap
 from spurtile.route import WIRE, Router, plan_channel, tap_x
@@ -181,9 +179,4 @@ def draw(layout, block):
             router.label(tech.METAL4, net, xs[0], track_y[net])
 
     # clashes, cuts too close or labels joined refuse the floorplan before any file is written
-    corner = canvas.bbox().p1
-    router.verify(block.name, corner)
-    canvas.merge()
-    canvas.cell.transform(db.Trans(-corner.x, -corner.y))
-    layout.update()
-    return canvas.cell
+    return router.finish(block.name)

@@ -61,7 +61,7 @@ def read(text):
     seen = set()
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if not words or not words[0][0] in "cC":
+        if not words or words[0][0] not in "cC":
             continue
         if len(words) < 4:
             raise ParasiticError(f"line {number}: a capacitor needs two nets and a value: {line.strip()!r}")

@@ -61,11 +61,8 @@ def variant(name):
         for section, values in CHANGES[name].items():
             sizing[section].update(values)
         block = cells.opamp(sizing)
-        block.name, block.pins = name, {}
-
-        # every variant's arrays get names of their own, so that one signoff run holds them all
-        for instance in block.instances:
-            instance.cell.name = name + instance.cell.name.removeprefix("opamp")
+        block.pins = {}
+        block.rename(name)
         return block
     return describe
 
