@@ -14,7 +14,7 @@ SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/c
 	tests/cases/routes.py
 
 .PHONY: all kit layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs \
-	picture mc datasheet check-datasheet check-rings check-patterns probe-sizings
+	picture mc datasheet check-datasheet check-rings check-patterns probe-sizings model crossings
 
 all: layouts
 
@@ -71,6 +71,19 @@ datasheet: kit $(SETUP)
 	signoff run signoff/opamp.toml
 	$(MAKE) mc
 	$(PYTHON) doc/make_datasheet.py --run build/signoff/opamp --mc build/signoff/opamp.sim.dc --commit $$(git rev-parse --short HEAD)
+
+# The model and the crossing study name the commit of their runs, so they too are made only from a
+# tree without changes. Neither runs in CI.
+model: kit $(SETUP)
+	@test -z "$$(git status --porcelain)" || { echo "model: commit the changes first, the model names the commit of its run" >&2; exit 1; }
+	$(MAKE) layouts
+	signoff run signoff/opamp.toml
+	$(PYTHON) -m blocks.opamp.model --run build/signoff/opamp --commit $$(git rev-parse --short HEAD)
+
+crossings: kit $(SETUP)
+	@test -z "$$(git status --porcelain)" || { echo "crossings: commit the changes first, doc/crossings.rst names the commit of its runs" >&2; exit 1; }
+	$(MAKE) layouts
+	$(PYTHON) doc/make_crossings.py --commit $$(git rev-parse --short HEAD)
 
 # the generator on this build's own run, into build/doc, so a change in signoff's report shows at once
 check-datasheet: kit $(SETUP)

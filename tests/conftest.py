@@ -35,3 +35,26 @@ def pytest_collection_modifyitems(config, items):
 @pytest.fixture
 def root():
     return ROOT
+
+
+OPAMP_BENCHES = ("loop", "dc", "swing")
+
+
+def opamp_benches(folder, cell_text, osdi=(), benches=OPAMP_BENCHES):
+    """Figures of the op-amp's benches at tt with `cell_text` as the netlist of cell opamp."""
+    from blocks.opamp import sizing
+    from spurtile.sizing import spice
+    corner = spice.corner("tt", sizing.LIMITS)
+    found = {}
+    for bench in benches:
+        deck = spice.bench(ROOT / "benches" / "opamp" / f"{bench}.sp", corner, cell_text)
+        found.update(spice.run(deck, Path(folder) / bench, osdi=osdi))
+    return found
+
+
+@pytest.fixture(scope="session")
+def opamp_tt(tmp_path_factory):
+    """The transistor-level figures at tt, on the schematic netlist that make writes."""
+    netlist = ROOT / "build" / "spice" / "opamp.spice"
+    assert netlist.is_file(), "build/spice/opamp.spice is missing; make builds it"
+    return opamp_benches(tmp_path_factory.mktemp("opamp_tt"), netlist.read_text())

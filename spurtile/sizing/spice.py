@@ -67,8 +67,9 @@ def spiceinit():
     return path
 
 
-def run(deck, folder, expect=()):
-    """Run `deck` in `folder` and return every `name = number` it printed.
+def run(deck, folder, expect=(), osdi=()):
+    """Run `deck` in `folder` and return every `name = number` it printed. `osdi` lists compiled
+    Verilog-A models to load beside the kit's.
 
     A run fails when ngspice exits non-zero, prints an error, or leaves out a name in `expect`."""
     if not shutil.which("ngspice"):
@@ -78,6 +79,10 @@ def run(deck, folder, expect=()):
     shutil.copy(spiceinit(), folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as handle:
         handle.write("\nset num_threads=1\n")
+        for model in osdi:
+            if not Path(model).is_file():
+                raise SpiceError(f"the compiled model {model} is missing")
+            handle.write(f"osdi '{Path(model).resolve()}'\n")
     (folder / "deck.sp").write_text(deck)
 
     env = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1")

@@ -80,6 +80,8 @@ before any file is written.
 | `make mc` | runs the offset row with 300 mismatch samples at every corner on the extracted op-amp (`signoff sim signoff/opamp.toml dc --samples 300`, a few minutes on 8 cores); CI runs the 30 samples of the specification instead |
 | `make datasheet` | on a tree without uncommitted changes, builds, runs `signoff run signoff/opamp.toml` and `make mc`, and writes doc/opamp.rst and its Bode plot doc/opamp_bode.png from doc/opamp.rst.in with doc/make_datasheet.py, naming the commit of the runs |
 | `make check-datasheet` | runs the same generator on this build's signoff run into build/doc/, without the 300-sample run; `make check` calls it after signoff |
+| `make model` | on a tree without uncommitted changes, builds, runs `signoff run signoff/opamp.toml` and writes blocks/opamp/opamp.va from its figures at tt and the sizing with blocks/opamp/model.py, naming the commit of the run |
+| `make crossings` | on a tree without uncommitted changes, builds and runs every block's crossing corners (signoff/crossings/*.toml) with `signoff sim` on the extracted netlists, and writes doc/crossings.rst and doc/crossings.csv with doc/make_crossings.py; CI never runs it |
 | `make pending` | prints signoff/pending, the list of what is not met or not built yet |
 | `make check-sizing` | reads build/spice/opamp.spice and checks the offset rule (W/L)6/(W/L)3 = 2(W/L)7/(W/L)5 within one M6 unit, and that M3, M4 and M6 share their length and inversion level |
 | `make sizing` | reruns the op-amp sizing into build/sizing/opamp.toml (about two minutes) and the sampler sizing into build/sizing/sampler.toml (about ten seconds on four cores); `make` never does, and a test compares each rerun with its committed file |
@@ -99,6 +101,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 DRC, LVS with Magic and Netgen, parasitic extraction and the benches at every corner of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands on signoff/pending, which CI prints on every run.
+
+The hand-over views need xschem, with the kit's xschemrc, and OpenVAF (`openvaf`), which the tests run
+to netlist the op-amp's testbench and compile its model.
 
 The library also needs KLayout's Python module (`klayout` on PyPI) and numpy, and its tests pytest and
 matplotlib (for the datasheet's Bode plot). pyproject.toml is the one list of them, and `make`
@@ -298,3 +303,53 @@ injection in the follower's feedback path), psrr, dc, range, noise, swing, step 
 the supply from `{vdd}` and prints the figures that the specification names. signoff runs them at
 the seven corners on the extracted netlist, and `signoff sim signoff/opamp.toml BENCH --schematic`
 runs one on the schematic while designing.
+
+## Op-amp hand-over views
+
+The xschem symbol blocks/opamp/opamp.sym has the netlist's pins in its order (INP, INN, OUT, IBIAS,
+VDD, VSS) and netlists as an instance of the subcircuit `opamp`, so a schematic that places it must
+include build/spice/opamp.spice or the extracted netlist. The kit's xschemrc finds the project's
+symbols when `XSCHEM_USER_LIBRARY_PATH` names blocks/, and the symbol is then placed as
+`opamp/opamp.sym`:
+
+    PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD/blocks xschem -n -s -q -x \
+        --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc -o build/xschem blocks/opamp/follower_tb.sch
+
+blocks/opamp/follower_tb.sch is the follower into 2 pF with the loop bench's Middlebrook probe, and
+prints the loop and dc benches' figures. tests/test_opamp_symbol.py netlists it this way, runs it in
+ngspice at tt and holds every figure within 1 percent of the loop and dc benches (the offset within
+10 uV, 1 percent of its row).
+
+blocks/opamp/opamp.va is a behavioural model for system simulation. Its small signal is
+A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) on two internal nodes, followed by a soft clamp whose slope is
+one half at the swing bench's two ends, an output of 10 ohm and a supply current that scales with the
+current into IBIAS. The DC gain, bandwidth, swing ends, supply current and offset are a signoff run's
+figures at tt. The zero is Rc and Cc's zero with M6's gm at the tt operating point (58.3 MHz), and p2
+(28.0 MHz) is set so that the sizing's own loop-gain model keeps its phase margin at its unity-gain
+frequency (both in the committed model, drawn from the run at commit 3497003), so p2 stands for the output pole, Rc's pole at N2 and the pair's gate load together. The
+model has half the pair's gate capacitance between INP and INN, and no slew limit or noise.
+`make model` regenerates it; the committed file names the run it was drawn from.
+
+Compile and load it in ngspice like this:
+
+    openvaf blocks/opamp/opamp.va -o build/opamp.osdi
+    * in the deck, after `osdi build/opamp.osdi` in .spiceinit or `pre_osdi` in .control
+    .model opamp_va opamp
+    .subckt opamp INP INN OUT IBIAS VDD VSS
+    Nmodel INP INN OUT IBIAS VDD VSS opamp_va
+    .ends opamp
+
+tests/test_opamp_model.py compiles it and runs the loop, dc and swing benches on it and on the
+schematic netlist at tt. The tolerances are 1 dB of gain, 10 percent of bandwidth, 5 degrees of phase
+margin, 5 percent of swing and 20 mV at either end, 2 percent of supply current and 0.1 mV of offset.
+The test also halves or doubles each parameter, and moves the zero into the right half-plane, and
+expects each change to fall outside its tolerance.
+
+## Crossing corners
+
+signoff/crossings/ holds one configuration per block with corners outside the specification's: slow
+and cold, slow and hot, and fast and hot at 1.08 V, and slow MOS with fast passives and the reverse at
+-40 and 125 C. `make crossings` runs the block's shortest benches there (the op-amp's dc, loop and
+range) and writes doc/crossings.rst. A case that misses a row is mended and kept as a corner of the
+block's configuration, or listed on signoff/pending as `crossings:BLOCK:CASE`, and
+tests/test_crossings.py holds doc/crossings.csv and that list to each other.
