@@ -14,7 +14,7 @@ SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/c
 	tests/cases/routes.py
 
 .PHONY: all kit layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs \
-	picture mc datasheet check-datasheet check-rings check-patterns probe-sizings model crossings
+	picture mc datasheet check-datasheet check-rings check-patterns probe-sizings model crossings check-rules
 
 all: layouts
 
@@ -50,6 +50,10 @@ check-klayout-lvs: layouts
 
 check-rings: layouts
 	$(PYTHON) -m spurtile.checks.rings $(SOURCES) --build build
+
+# LU.b and the wide-metal spacing, measured on every built cell with the kit's layer map
+check-rules: layouts
+	$(PYTHON) -m spurtile.checks.rules build/gds/*.gds
 
 # draws its own patterns into build/patterns, so it needs no other build
 check-patterns: kit $(SETUP)
@@ -109,7 +113,7 @@ probe-sizings: kit $(SETUP)
 	$(PYTHON) -m tools.probe_sizings --block $(or $(BLOCK),opamp) --count 100 --seed 1 --workers 4 \
 		--out build/probe_sizings$(if $(filter-out opamp,$(or $(BLOCK),opamp)),_$(BLOCK))
 
-check: test check-sizing check-klayout-lvs check-rings check-patterns signoff check-datasheet
+check: test check-sizing check-klayout-lvs check-rings check-patterns check-rules signoff check-datasheet
 
 clean:
 	rm -rf build

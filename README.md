@@ -72,9 +72,10 @@ before any file is written.
 | Command | What it does |
 |---|---|
 | `make` | makes `.venv/` where it is missing or older than pyproject.toml, then builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck, and the blocks' LEF abstracts), and ends with a line that names the folders and the number of cells |
-| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `make check-rings`, `make check-patterns`, `signoff run` on every configuration in signoff/ and `make check-datasheet` |
+| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `make check-rings`, `make check-patterns`, `make check-rules`, `signoff run` on every configuration in signoff/ and `make check-datasheet` |
 | `make check-rings` | checks every guard ring of every built cell against its description: closed, around its own devices, in its implant or well, covered by Metal1, contacted along its length and tied through metal to its net's pin |
 | `make check-patterns` | extracts every pattern of tests/cases/patterns/ with the kit's KLayout deck and compares it with the netlister, per finger and merged, and reads the finger order back from the device positions |
+| `make check-rules` | measures LU.b and the wide-metal spacing rules on every GDS in build/gds and prints each rule's worst figure per cell against its limit |
 | `make check-klayout-lvs` | matches build/gds/opamp.gds against build/cdl/opamp.cdl in the kit's KLayout LVS deck, beside signoff's Magic and Netgen; it fails when the deck cannot run or its report cannot be read |
 | `make picture` | draws doc/opamp_layout.png and doc/sampler_layout.png from the blocks' GDS with the kit's layer properties |
 | `make mc` | runs the offset row with 300 mismatch samples at every corner on the extracted op-amp (`signoff sim signoff/opamp.toml dc --samples 300`, a few minutes on 8 cores); CI runs the 30 samples of the specification instead |
@@ -267,7 +268,7 @@ gate on the rail and is not purged.
 
 ## Own layout checks
 
-Extraction gives R and C only, so two checks of our own cover what signoff cannot see in a layout.
+Extraction gives R and C only, so three checks of our own cover what signoff cannot see in a layout.
 
 `make check-rings` reads each built cell beside its description, which says what rings it must have.
 A MOS or rppd array has one (p+ on VSS or the body net, or n+ in an n-well on the declared well net),
@@ -295,6 +296,35 @@ down and each row from the left, so `DABBAD` with its first two units swapped re
 segments of an rppd string are found by following the string from one named net through its unnamed
 joints to the next. The deck does not compare the patterns with their CDL here. signoff's LVS does
 that for every array, alone or inside its op-amp variant.
+
+`make check-rules` measures two of the kit's rules on every GDS in build/gds, with the layer numbers
+of the kit's layer properties file (sg13g2.lyp), and prints each rule's worst figure per cell against
+its limit. A cell with a violation fails, and its line gives the place and the layer.
+
+| Rule | Figure | Limit |
+|---|---|---|
+| LU.b | largest distance from any part of N+ outside an n-well to a substrate tie (p+ outside an n-well) | at most 20 um |
+| M1.e | least spacing beside Metal1 wider than 0.3 um over a parallel run above 1 um | at least 0.22 um |
+| M2.e to M5.e | the same beside Metal2 to Metal5 wider than 0.39 um | at least 0.24 um |
+| M1.f to M5.f | the same where the line is wider than 10 um and the run above 10 um | at least 0.6 um |
+| TM2.bR | the same beside TopMetal2 wider than 5 um over a run above 50 um | at least 5 um |
+
+The LU.b distance is found by sweeping a 256-sided polygon inside a circle around the ties and
+bisecting its radius to the 5 nm grid, so it is never less than the true distance. A line counts as
+wide only where it survives an opening by half the rule's width, so a line that is wide over 0.8 um of
+a long run is judged on those 0.8 um. The spacing is reported within 1 um past the limit, and "nothing
+to judge" means no wide line has a long-run neighbour that near. On the layouts of commit 0be2e44 the
+largest LU.b distance is 18.37 um, in the op-amp variant opamp_v6 (13.24 um in the opamp itself), and
+the least M5.f spacing is 0.6 um, between the sampler's capacitor plates.
+
+tests/cases/rules/cases.py draws 79 cases, each just inside or just past one limit of the table by one
+5 nm step (spacing, width and run for every metal rule), plus a line that is wide over part of its run
+only, a tie across an n-well, p+ inside an n-well, and two violations of unequal size in both orders.
+tests/test_rules.py runs the kit's DRC deck on all of them once. Every case that the deck flags is
+flagged here too. Two are flagged here only: N+ that reaches past 20 um while another part of it lies
+nearer (the deck flags an N+ shape only where no part of it lies within 20 um), and two Metal2 lines,
+both wider than 0.39 um, 0.235 um apart. The deck misses the second because its two-layer spacing check
+is shielded, and each wide line hides behind its own copy in the metal layer.
 
 ## Op-amp benches
 
