@@ -153,3 +153,46 @@ def test_missing_or_garbled_drc_report_fails(tmp_path, text):
     path = tmp_path / "report.json" if text is None else write_report(tmp_path, text)
     with pytest.raises(RuntimeError):
         probe_sizings.read_drc(path, ["probe_004", "probe_009"])
+
+
+class InlinePool:
+    """A process pool that maps in this process, so that the patched functions are the ones called."""
+
+    def __init__(self, workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *raised):
+        return False
+
+    def map(self, function, *arguments):
+        return map(function, *arguments)
+
+
+def test_sizings_failing_the_own_rules_are_counted(tmp_path, monkeypatch, capsys):
+    from pathlib import Path
+
+    from spurtile.checks import rules
+    from tools import probe_sizings
+
+    def check(gds, layer_map):
+        cell = Path(gds).stem
+        if cell == "probe_006":
+            raise rules.RuleError(f"{gds} has 2 top cells, not one")
+        passed = cell != "probe_005"
+        return [rules.Finding(cell, "LU.b", "largest distance", 12.0 if passed else 24.5, "at most 20 um", passed,
+                              "" if passed else "(3.000, 4.000)")]
+    monkeypatch.setattr(probe_sizings, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(probe_sizings, "try_one", lambda seed, folder, block: (seed, "match", ""))
+    monkeypatch.setattr(probe_sizings, "drc", lambda folder, names, config: {})
+    monkeypatch.setattr(rules, "layer_map_path", lambda: tmp_path / "sg13g2.lyp")
+    monkeypatch.setattr(rules, "read_layer_map", lambda path: {})
+    monkeypatch.setattr(rules, "check", check)
+    assert probe_sizings.main(["--count", "3", "--seed", "4", "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "seed 5: rules: probe_005: LU.b: largest distance 24.500 um (at most 20 um) at (3.000, 4.000): FAIL" \
+        in printed
+    assert "seed 6: rules: probe_006: " in printed and "seed 4: rules" not in printed
+    assert "3 drawn; 0 DRC fail, 3 match, 2 rule fail" in printed

@@ -248,7 +248,8 @@ def tt_run(tmp_path_factory):
     replace = {"* the counted sample of each level and its input": "wrdata out.dat v(out)"}
     printed = spice.run(spice.bench(DECK, spice.corner("tt", sizing.LIMITS), text, replace), folder,
                         ["inl_mv", "gain_error_pct", "droop_mv", "pedestal_mv"])
-    data = np.loadtxt(folder / "out.dat")
+    # the deck's own waveform file sets wr_vecnames, so this one has a header line too
+    data = np.loadtxt(folder / "out.dat", skiprows=1)
     return printed, held_figures(data[:, 0], data[:, 1], deck)
 
 

@@ -1,5 +1,6 @@
 """Draw the op-amp or the sampler on random sizings, match each in the kit's KLayout LVS deck, and run
-signoff's DRC, which is the kit's KLayout DRC deck, on every drawn one.
+signoff's DRC, which is the kit's KLayout DRC deck, and the own measures of LU.b and of the spacing beside
+wide metal on every drawn one.
 
 The result is a score for the floorplan, never a gate. A sizing that fails is copied into the block's
 regression cases, such as tests/cases/opamp_variants.py, once its cause is known."""
@@ -21,6 +22,7 @@ from blocks.opamp import floorplan as opamp_floorplan
 from blocks.sampler import cells as sampler_cells
 from blocks.sampler import floorplan as sampler_floorplan
 from spurtile import kitlvs, layout, netlist, tech
+from spurtile.checks import rules
 from tools.probe_arrays import ROOT, failures, signoff_report
 
 
@@ -119,6 +121,15 @@ def try_one(seed, folder, block="opamp"):
     return seed, "match" if matched else "MISMATCH", ""
 
 
+def check_rules(gds, layer_map):
+    """Lines of the own rule findings that fail on one drawn sizing; a GDS they cannot read fails with
+    its reason."""
+    try:
+        return [finding.line() for finding in rules.check(gds, layer_map) if not finding.passed]
+    except rules.RuleError as error:
+        return [f"{Path(gds).stem}: {error}: FAIL"]
+
+
 def drc(folder, names, config):
     """Failed DRC items by cell, from `signoff run --only drc` on the drawn sizings in `folder`."""
     relative = os.path.relpath(folder, ROOT)
@@ -154,6 +165,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     seeds = range(options.seed, options.seed + options.count)
     folder = options.out.resolve()
+    layer_map = rules.read_layer_map(rules.layer_map_path())
     tally, drawn = {}, []
     with ProcessPoolExecutor(options.workers) as pool:
         for seed, verdict, reason in pool.map(try_one, seeds, [folder] * len(seeds), [options.block] * len(seeds)):
@@ -163,12 +175,21 @@ def main(argv=None):
             if verdict != "match":
                 print(f"seed {seed}: {verdict} {reason}")
 
+        # own rule check
+        paths = [folder / name / f"{name}.gds" for name in drawn]
+        ruled = {name: lines for name, lines in zip(drawn, pool.map(check_rules, paths, [layer_map] * len(paths)))
+                 if lines}
+
     # signoff places every drawn sizing in one layout and runs the kit's DRC decks over it, one thread a deck
     failed = drc(folder, drawn, BLOCKS[options.block].config) if drawn else {}
     for name, problems in sorted(failed.items()):
         for problem in problems:
             print(f"seed {int(name.removeprefix('probe_'))}: {problem}")
+    for name, lines in sorted(ruled.items()):
+        for line in lines:
+            print(f"seed {int(name.removeprefix('probe_'))}: rules: {line}")
     tally["DRC fail"] = len(failed)
+    tally["rule fail"] = len(ruled)
     print(f"probe-sizings {options.block} seeds {seeds[0]} to {seeds[-1]}: {len(drawn)} drawn; " + ", ".join(
         f"{count} {verdict}" for verdict, count in sorted(tally.items())))
     return 0

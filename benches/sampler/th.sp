@@ -27,6 +27,11 @@ Vin vin 0 pwl(0 0.4 50n 0.4 51n 0.9 200n 0.9 201n 0.4 300n 0.4 301n 0.9 800n 0.9
 * the nine levels at a coarse step
 tran 1n 10100n 0 1n
 
+* the datasheet's waveform plot reads this from the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata th_waveforms.txt v(vin) v(xdut.gate) v(vhold) v(out) v(clk)
+
 * the counted sample of each level and its input
 compose samples values 1 2 3 4 5 6 7 8 9
 compose levels values 0.4 0.9 0.65 0.4625 0.8375 0.525 0.775 0.5875 0.7125
@@ -44,6 +49,8 @@ while index < 9
   meas tran out_late find v(out) at = $&late
   let held[index] = out_settled
   let step = abs(out_settled - out_before) * 1e3
+  let signed_step = (out_settled - out_before) * 1e3
+  echo "step_$&index = $&signed_step"
   let change = abs(out_late - out_settled) * 1e3 * 500 / 399
   let pedestal_mv = pedestal_mv + (step gt pedestal_mv) * (step - pedestal_mv)
   let droop_mv = droop_mv + (change gt droop_mv) * (change - droop_mv)
