@@ -14,7 +14,7 @@ SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/c
 	tests/cases/routes.py
 
 .PHONY: all kit layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs \
-	picture mc datasheet check-datasheet check-rings check-patterns probe-sizings model crossings check-rules
+	picture mc datasheet check-datasheet check-rings check-patterns probe-sizings model crossings check-rules check-sampler-model
 
 all: layouts
 
@@ -83,6 +83,12 @@ model: kit $(SETUP)
 	$(MAKE) layouts
 	signoff run signoff/opamp.toml
 	$(PYTHON) -m blocks.opamp.model --run build/signoff/opamp --commit $$(git rev-parse --short HEAD)
+	signoff run signoff/sampler.toml --only spec
+	$(PYTHON) -m blocks.sampler.model --run build/signoff/sampler --commit $$(git rev-parse --short HEAD)
+
+# the committed sampler model in the ron and th benches at tt, against this build's signoff run
+check-sampler-model: kit $(SETUP)
+	$(PYTHON) -m blocks.sampler.model --run build/signoff/sampler --check
 
 crossings: kit $(SETUP)
 	@test -z "$$(git status --porcelain)" || { echo "crossings: commit the changes first, doc/crossings.rst names the commit of its runs" >&2; exit 1; }
@@ -113,7 +119,7 @@ probe-sizings: kit $(SETUP)
 	$(PYTHON) -m tools.probe_sizings --block $(or $(BLOCK),opamp) --count 100 --seed 1 --workers 4 \
 		--out build/probe_sizings$(if $(filter-out opamp,$(or $(BLOCK),opamp)),_$(BLOCK))
 
-check: test check-sizing check-klayout-lvs check-rings check-patterns check-rules signoff check-datasheet
+check: test check-sizing check-klayout-lvs check-rings check-patterns check-rules signoff check-datasheet check-sampler-model
 
 clean:
 	rm -rf build

@@ -253,3 +253,13 @@ found, recorded here because they changed the plan's allowances and the floorpla
      - With the 25.5 um boost plate the schematic's th run stopped at tt on a too small time step at the op-amp's IBIAS node on the hold edge at 6.6 us, with Gear integration at a relative tolerance of 5e-4. The extracted runs did not.
      - th and stress run at a relative tolerance of 2e-4, with which th finished on the schematic at all seven corners.
      - tests/test_th_bench.py, which runs th on the schematic at tt
+   * - 25
+     - medium
+     - The op-amp's Verilog-A model with the textbook poles and zero (p2 = 73 MHz from gm6 and the load, the Rc and Cc zero at 58 MHz) gave 95 degrees of phase margin against the loop bench's 72 at tt, because it leaves out Rc's pole at N2 (about 100 MHz) and the pair's gate load on OUT. The model could not then stand in for the op-amp in a loop.
+     - The zero stays the Rc and Cc zero, and p2 is set so that the sizing's own loop-gain model keeps its phase margin at its unity-gain frequency (28.0 MHz in the model drawn from the run at 3497003). The gain and bandwidth are the run's figures at tt.
+     - tests/test_opamp_model.py: the compiled model against the loop, dc and swing benches at tt, and each parameter halved or doubled and the zero moved to the right half-plane, each caught
+   * - 26
+     - medium
+     - The kit's DRC deck takes the wide-metal spacing rules (M1.e to M5.f, TM2.bR) as a spacing check between the layer and its own wide part. That check is shielded, so where both lines are wide each hides behind its own copy in the layer, and two Metal2 lines 0.5 um wide and 0.235 um apart pass its M2.e. signoff's DRC, which runs that deck, cannot see such a pair.
+     - make check-rules measures the same rules without shielding on every built cell and fails a cell with such a pair. No built cell has one at 0be2e44.
+     - tests/test_rules.py (the case m2_both_wide, flagged by the script and listed as missed by the deck) and make check-rules in CI

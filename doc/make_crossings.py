@@ -149,6 +149,8 @@ def judge(values, config):
             place, value = worst[(case["name"], row)]
             spec = config["specs"][row]
             status = "met" if margin(spec, value) >= 0 else "missed"
+            if spec.get("stretch"):
+                status = f"stretch, {status}"
             judged.append({"block": config["block"], "case": case["name"], "row": row, "where": place,
                            "value": value, "unit": spec.get("unit", ""), "limit": limit_text(spec),
                            "status": status})
@@ -191,8 +193,10 @@ def section(config, judged):
     for case in config["cases"]:
         entries = [entry for entry in judged if entry["case"] == case["name"]]
         missed = [entry["row"] for entry in entries if entry["status"] == "missed"]
+        stretch = [entry["row"] for entry in entries if entry["status"] == "stretch, missed"]
         body.append([case["name"]] + [f"{entry['value']:.4g}" for entry in entries]
-                    + ["missed: " + ", ".join(missed) if missed else "met"])
+                    + ["; ".join(part for part in ["missed: " + ", ".join(missed) if missed else "met",
+                                                   "stretch missed: " + ", ".join(stretch) if stretch else ""] if part)])
     lines += table(header, body)
     listed = misses([entry for entry in judged if entry["block"] == config["block"]])
     if listed:
@@ -215,8 +219,9 @@ supply 10 percent low (1.08 V), and slow MOS devices with fast resistors and MIM
 reverse, at both ends of the temperature range. Each block's shortest benches run once at each case
 on the extracted netlist. CI never runs them.
 
-A figure is the worst of its bench's points at that case, judged against the locked limit. The
-offset's mismatch row is left out (``--samples 0``), so the offset column is the systematic offset.
+A figure is the worst of its bench's points at that case, judged against the locked limit. A
+stretch row is printed and gates nothing, as in sign-off. The op-amp's offset mismatch row is left out
+(``--samples 0``), so its offset column is the systematic offset.
 """
 
 

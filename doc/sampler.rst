@@ -144,6 +144,19 @@ edge. The droop is the change from that same point to the end of the hold phase,
 Linearity and gain error come from the straight line through the 0.4 V and 0.9 V levels. The
 transient runs the ten samples with steps of at most 1 ns.
 
+The plot shows th's third period at tt after extraction. VIN jumps from 0.4 V to 0.9 V in hold at
+1.8 us while VHOLD and the buffered output stay at 0.4 V. At the track edge (2.1 us) GATE rises to
+about 1.1 V above the input, and the hold node and the output follow the input within about 40 ns.
+The close-up on the right is the hold edge at 2.6 us, in mV from the output 30 ns later. GATE starts
+to fall about 3 ns after CLK, through the clock's delays, and is down about 3 ns later. The hold node
+dips by about 1 mV while the switch turns off, then settles, and the output follows it through the
+op-amp within about 20 ns.
+``python3 doc/sampler_waveforms.py --commit REV`` draws it from the th waveform file of a signoff run,
+and its title names the run.
+
+.. image:: sampler_th.png
+   :width: 100%
+
 Stress bench
 ------------
 

@@ -57,6 +57,16 @@ def test_two_sided_limit(tmp_path, value, status):
     assert entry["status"] == status
 
 
+def test_a_missed_stretch_row_is_no_miss(tmp_path):
+    stretched = config()
+    stretched["specs"]["dc_gain"]["stretch"] = True
+    lines = [GOOD[0], "dc_gain,ff_hot_1v08,59.0,dB,layout"] + GOOD[2:]
+    judged = crossings.judge(values(tmp_path, lines), stretched)
+    entry = next(item for item in judged if item["case"] == "ff_hot_1v08" and item["row"] == "dc_gain")
+    assert entry["status"] == "stretch, missed"
+    assert crossings.misses(judged) == []
+
+
 def test_a_case_without_a_row_fails(tmp_path):
     with pytest.raises(crossings.CrossingError, match="no figure for ff_hot_1v08 dc_gain"):
         crossings.judge(values(tmp_path, [GOOD[0]] + GOOD[2:]), config())
@@ -112,7 +122,7 @@ def test_nothing_is_written_on_an_error(tmp_path, capsys):
 def test_committed_misses_are_the_pending_crossing_rows():
     text = (ROOT / "doc" / "crossings.csv").read_text()
     rows = list(csv.DictReader(line for line in text.splitlines() if not line.startswith("#")))
-    assert rows and {row["status"] for row in rows} <= {"met", "missed"}
+    assert rows and {row["status"] for row in rows} <= {"met", "missed", "stretch, met", "stretch, missed"}
     missed = {f"crossings:{row['block']}:{row['case']}" for row in rows if row["status"] == "missed"}
     listed = {row.key for row in pending.read(ROOT / "signoff" / "pending") if row.key.startswith("crossings:")}
     assert missed == listed

@@ -1,8 +1,6 @@
 """The op-amp's xschem symbol: its pins against the netlist's ports, and its follower testbench
 netlisted with the kit's xschemrc and simulated against the loop and dc benches at tt."""
 
-import re
-
 import pytest
 
 from blocks.opamp import cells
@@ -18,16 +16,8 @@ FIGURES = ("dc_gain_db", "ugb_mhz", "pm_deg", "vos_mv", "idd_ua")
 OFFSET_TOLERANCE = 0.01
 
 
-def pins(text):
-    """Pin names in the order of the symbol's SPICE format, and the names of its pin boxes."""
-    found = re.search(r'format="@name ((?:@@\w+ )+)(\w+)"', text)
-    order = re.findall(r"@@(\w+)", found.group(1)) if found else []
-    boxes = re.findall(r"^B 5 [-0-9. ]+\{name=(\w+) dir=\w+\}", text, re.MULTILINE)
-    return order, boxes, found.group(2) if found else None
-
-
 def test_symbol_pins_follow_the_netlist():
-    order, boxes, cell = pins(SYMBOL.read_text())
+    order, boxes, cell = schematic.symbol_pins(SYMBOL.read_text())
     assert order == cells.PORTS
     assert sorted(boxes) == sorted(cells.PORTS)
     assert cell == "opamp"
@@ -35,7 +25,7 @@ def test_symbol_pins_follow_the_netlist():
 
 def test_swapped_pins_are_seen():
     text = SYMBOL.read_text().replace("@@INP @@INN", "@@INN @@INP")
-    assert pins(text)[0] != cells.PORTS
+    assert schematic.symbol_pins(text)[0] != cells.PORTS
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,7 @@
 """SPICE netlists of the project's xschem testbenches, made with the kit's xschemrc."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -59,3 +60,12 @@ def netlist(schematic, folder, library=LIBRARY):
     if not elements:
         raise SchematicError(f"{schematic} netlisted to no element, so it was not read")
     return text
+
+
+def symbol_pins(text):
+    """The pin names in the order of a symbol's SPICE format, the names of its pin boxes, and the
+    cell that it netlists as."""
+    found = re.search(r'format="@name ((?:@@\w+ )+)(\w+)"', text)
+    order = re.findall(r"@@(\w+)", found.group(1)) if found else []
+    boxes = re.findall(r"^B 5 [-0-9. ]+\{name=(\w+) dir=\w+\}", text, re.MULTILINE)
+    return order, boxes, found.group(2) if found else None

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from blocks.opamp import cells, sizing
+from spurtile import values
 from spurtile.sizing import spice
 
 CORNER = "tt"
@@ -34,36 +35,30 @@ class ModelError(Exception):
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ModelError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{where}: {text!r} is not finite")
-    return value
+    return values.number(text, where, ModelError)
 
 
 def read_run(folder):
     """The run's figures at tt on the extracted netlist, and the swing bench's two ends."""
     folder = Path(folder)
-    values = folder / "spec" / "values.csv"
+    table = folder / "spec" / "values.csv"
     try:
-        with open(values, newline="") as handle:
+        with open(table, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except OSError as error:
-        raise ModelError(f"cannot read {values}: {error.strerror}") from None
+        raise ModelError(f"cannot read {table}: {error.strerror}") from None
     found = {}
     for row in rows:
         if row.get("row") in RUN_ROWS and row.get("where") == CORNER:
             if row.get("netlist") != "layout":
-                raise ModelError(f"{values}: {row['row']} at {CORNER} is from the {row.get('netlist')} netlist, "
+                raise ModelError(f"{table}: {row['row']} at {CORNER} is from the {row.get('netlist')} netlist, "
                                  "and the model is drawn from the extracted one")
             if row.get("unit") != RUN_ROWS[row["row"]]:
-                raise ModelError(f"{values}: {row['row']} is in {row.get('unit')!r}, expected {RUN_ROWS[row['row']]!r}")
-            found[row["row"]] = _number(row.get("value"), f"{values}: {row['row']}")
+                raise ModelError(f"{table}: {row['row']} is in {row.get('unit')!r}, expected {RUN_ROWS[row['row']]!r}")
+            found[row["row"]] = _number(row.get("value"), f"{table}: {row['row']}")
     missing = [name for name in RUN_ROWS if name not in found]
     if missing:
-        raise ModelError(f"{values} has no {', '.join(missing)} at {CORNER}")
+        raise ModelError(f"{table} has no {', '.join(missing)} at {CORNER}")
 
     log = folder / "spec" / "swing" / CORNER / "run.log"
     try:

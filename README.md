@@ -81,8 +81,10 @@ before any file is written.
 | `make mc` | runs the offset row with 300 mismatch samples at every corner on the extracted op-amp (`signoff sim signoff/opamp.toml dc --samples 300`, a few minutes on 8 cores); CI runs the 30 samples of the specification instead |
 | `make datasheet` | on a tree without uncommitted changes, builds, runs `signoff run signoff/opamp.toml` and `make mc`, and writes doc/opamp.rst and its Bode plot doc/opamp_bode.png from doc/opamp.rst.in with doc/make_datasheet.py, naming the commit of the runs |
 | `make check-datasheet` | runs the same generator on this build's signoff run into build/doc/, without the 300-sample run; `make check` calls it after signoff |
-| `make model` | on a tree without uncommitted changes, builds, runs `signoff run signoff/opamp.toml` and writes blocks/opamp/opamp.va from its figures at tt and the sizing with blocks/opamp/model.py, naming the commit of the run |
+| `make model` | on a tree without uncommitted changes, builds, runs `signoff run signoff/opamp.toml` and writes blocks/opamp/opamp.va from its figures at tt and the sizing with blocks/opamp/model.py, then runs the sampler's spec and writes blocks/sampler/sampler.va with blocks/sampler/model.py, each naming the commit of its run |
 | `make crossings` | on a tree without uncommitted changes, builds and runs every block's crossing corners (signoff/crossings/*.toml) with `signoff sim` on the extracted netlists, and writes doc/crossings.rst and doc/crossings.csv with doc/make_crossings.py; CI never runs it |
+| `make check-sampler-model` | compiles blocks/sampler/sampler.va and compares its on-resistance and hold-edge step in the ron and th benches at tt with build/signoff/sampler; `make check` runs it after signoff |
+| `python3 doc/sampler_waveforms.py --commit REV` | draws doc/sampler_th.png, th's waveforms at tt across the 0.4 V to 0.9 V jump and a close-up of the hold edge, from build/signoff/sampler, the run at that commit |
 | `make pending` | prints signoff/pending, the list of what is not met or not built yet |
 | `make check-sizing` | reads build/spice/opamp.spice and checks the offset rule (W/L)6/(W/L)3 = 2(W/L)7/(W/L)5 within one M6 unit, and that M3, M4 and M6 share their length and inversion level |
 | `make sizing` | reruns the op-amp sizing into build/sizing/opamp.toml (about two minutes) and the sampler sizing into build/sizing/sampler.toml (about ten seconds on four cores); `make` never does, and a test compares each rerun with its committed file |
@@ -334,7 +336,7 @@ the supply from `{vdd}` and prints the figures that the specification names. sig
 the seven corners on the extracted netlist, and `signoff sim signoff/opamp.toml BENCH --schematic`
 runs one on the schematic while designing.
 
-## Op-amp hand-over views
+## Hand-over views
 
 The xschem symbol blocks/opamp/opamp.sym has the netlist's pins in its order (INP, INN, OUT, IBIAS,
 VDD, VSS) and netlists as an instance of the subcircuit `opamp`, so a schematic that places it must
@@ -375,11 +377,33 @@ margin, 5 percent of swing and 20 mV at either end, 2 percent of supply current 
 The test also halves or doubles each parameter, and moves the zero into the right half-plane, and
 expects each change to fall outside its tolerance.
 
+The sampler's symbol blocks/sampler/sampler.sym has its pins in the netlist's order (VIN, VHOLD, CLK,
+VDD, VSS). blocks/sampler/track_hold_tb.sch places it beside the op-amp's symbol as a follower into
+2 pF, clocked at 1 MS/s, with VIN moved away from each sampled level in hold.
+tests/test_sampler_symbol.py netlists it with the kit's xschemrc, runs it at tt on the schematic
+netlists and fails unless each held level lands within 2 mV of its input 300 ns into hold.
+
+blocks/sampler/sampler.va models the switch with its hold capacitor. In track (CLK above 0.7 VDD) a
+conductance joins VIN to VHOLD, with an on-resistance that is a cubic in VIN through the ron bench's
+eleven levels. As CLK falls through 0.3 VDD, after the switch has opened, a charge of the hold
+capacitance times a parabola in the held level (through th's nine steps at the hold edge) lands on
+VHOLD, and CLK rising takes it back. A junction catches VHOLD a diode below VSS. The model has no
+droop, no clock delay and no supply current, and it is compiled and loaded like the op-amp's
+(`.model sampler_va sampler`, instance pins VIN VHOLD CLK VDD VSS). `make model` writes it from
+`signoff run signoff/sampler.toml --only spec` at tt. `make check-sampler-model`, the last step of
+`make check`, compiles the committed model and runs it through the ron bench and through th with the
+op-amp's schematic netlist as the buffer. It compares the on-resistance at 0.4, 0.65 and 0.9 V within
+5 percent, and the step at 0.65 V within 25 percent, with the run that `make check` has just made.
+The step is the looser of the two, because the op-amp's input and the switch take a share of the charge
+that the model puts on its own hold capacitance. tests/test_sampler_model.py checks the fits by hand,
+the tolerances at their edges, and that a doubled resistance or charge and a charge of the wrong sign
+are caught.
+
 ## Crossing corners
 
 signoff/crossings/ holds one configuration per block with corners outside the specification's: slow
 and cold, slow and hot, and fast and hot at 1.08 V, and slow MOS with fast passives and the reverse at
 -40 and 125 C. `make crossings` runs the block's shortest benches there (the op-amp's dc, loop and
-range) and writes doc/crossings.rst. A case that misses a row is mended and kept as a corner of the
+range, the sampler's ron and th) and writes doc/crossings.rst. A case that misses a row is mended and kept as a corner of the
 block's configuration, or listed on signoff/pending as `crossings:BLOCK:CASE`, and
 tests/test_crossings.py holds doc/crossings.csv and that list to each other.
