@@ -63,7 +63,9 @@ def simulate(root, path, config, out):
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     (Path(root, out)).mkdir(parents=True, exist_ok=True)
     Path(root, out, "make_crossings.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    # signoff sim exits 1 when a row is missed, which is what the study looks for; a bench that did not
+    # run leaves its case without figures, and judge refuses that
+    if done.returncode not in (0, 1):
         raise CrossingError(f"{' '.join(command)} exited with {done.returncode}; see {out}/make_crossings.log")
     return Path(root, out)
 

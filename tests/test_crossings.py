@@ -128,3 +128,19 @@ def test_committed_misses_are_the_pending_crossing_rows():
     assert missed == listed
     blocks = {path.stem for path in (ROOT / crossings.CONFIGS).glob("*.toml")}
     assert {row["block"] for row in rows} == blocks
+
+
+@pytest.mark.parametrize("code, fails", [(0, False), (1, False), (2, True)])
+def test_exit_of_signoff_sim(tmp_path, monkeypatch, code, fails):
+    # signoff sim exits 1 on a missed row, and 2 when it cannot run
+    class Done:
+        returncode = code
+        stdout = stderr = ""
+
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Done())
+    study = {"benches": ["dc"], "cases": [{"name": "ss_cold_1v08"}]}
+    if fails:
+        with pytest.raises(crossings.CrossingError, match="exited with 2"):
+            crossings.simulate(tmp_path, "signoff/crossings/opamp.toml", study, "runs")
+    else:
+        assert crossings.simulate(tmp_path, "signoff/crossings/opamp.toml", study, "runs") == tmp_path / "runs"
