@@ -406,4 +406,7 @@ and cold, slow and hot, and fast and hot at 1.08 V, and slow MOS with fast passi
 -40 and 125 C. `make crossings` runs the block's shortest benches there (the op-amp's dc, loop and
 range, the sampler's ron and th) and writes doc/crossings.rst. A case that misses a row is mended and kept as a corner of the
 block's configuration, or listed on signoff/pending as `crossings:BLOCK:CASE`, and
-tests/test_crossings.py holds doc/crossings.csv and that list to each other.
+tests/test_crossings.py holds doc/crossings.csv and that list to each other. In the study made at
+commit 62802e0 the op-amp meets every row at every case. The sampler misses on_resistance at the three
+1.08 V cases (258.3 to 306.6 ohm with 0.9 V in, against 250), because its boosted gate sits about
+VDD above the input, and those three cases are listed.
