@@ -4,12 +4,12 @@ doc/crossings.csv from the runs."""
 import argparse
 import csv
 import io
-import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from spurtile import values
 
 CONFIGS = Path("signoff") / "crossings"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -24,13 +24,7 @@ class CrossingError(Exception):
 
 
 def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise CrossingError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingError(f"{path} is not valid TOML: {error}") from None
+    return values.read_toml(path, CrossingError)
 
 
 def read_config(root, path):
@@ -71,13 +65,7 @@ def simulate(root, path, config, out):
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CrossingError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CrossingError(f"{where}: {text!r} is not finite")
-    return value
+    return values.number(text, where, CrossingError)
 
 
 def read_values(path, config):
@@ -133,10 +121,10 @@ def limit_text(spec):
     return ", ".join(parts)
 
 
-def judge(values, config):
+def judge(figures, config):
     """The worst figure of each case and row, with its status; every case must have every row."""
     worst = {}
-    for case, row, place, value in values:
+    for case, row, place, value in figures:
         spec = config["specs"][row]
         key = (case, row)
         if key not in worst or margin(spec, value) < margin(spec, worst[key][1]):

@@ -8,10 +8,11 @@ import re
 import string
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
 import numpy as np
+
+from spurtile import values
 
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -33,13 +34,7 @@ class DatasheetError(Exception):
 
 
 def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path} is not valid TOML: {error}") from None
+    return values.read_toml(path, DatasheetError)
 
 
 def read_config(root, path):

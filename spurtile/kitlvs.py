@@ -9,9 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from spurtile import netlist
+from spurtile import netlist, tech
 
-DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+DECK = "libs.tech/klayout/tech/lvs/run_lvs.py"
 TIME_LIMIT = 600
 
 
@@ -30,13 +30,7 @@ class Result:
 
 
 def deck():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DeckError("PDK_ROOT is not set, so the kit's LVS deck cannot be found")
-    path = Path(root, DECK)
-    if not path.is_file():
-        raise DeckError(f"the kit's LVS deck is missing: {path}")
-    return path
+    return tech.kit_file(DECK, "LVS deck", DeckError)
 
 
 def python():

@@ -1,5 +1,8 @@
 """IHP SG13G2 layers and the drawing rules that spurtile uses, in um."""
 
+import os
+from pathlib import Path
+
 KIT = "ihp-sg13g2"
 DBU = 0.001
 GRID = 0.005
@@ -152,3 +155,14 @@ MIM_C = 0.60          # Metal5 enclosure
 MIM_D = 0.36          # MIM enclosure of TopVia1
 MIM_E = 0.60          # TopMetal1 space to MIM
 MIM_F = 1.30          # least area of one plate, um2
+
+
+def kit_file(relative, what, error, plural=False):
+    """A file below $PDK_ROOT/ihp-sg13g2, or `error` saying why it cannot be found."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise error(f"PDK_ROOT is not set, so the kit's {what} cannot be found")
+    path = Path(root, KIT, relative)
+    if not path.is_file():
+        raise error(f"the kit's {what} {'are' if plural else 'is'} missing: {path}")
+    return path

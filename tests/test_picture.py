@@ -193,7 +193,7 @@ def test_kit_without_layer_properties_fails(gds, tmp_path, capsys, monkeypatch):
 
 def test_hidden_layers_fail(gds, tmp_path, capsys, monkeypatch):
     # every layer of the cell is listed and switched off, so the picture would be blank
-    properties = tmp_path / "kit" / picture.LAYER_PROPERTIES
+    properties = tmp_path / "kit" / tech.KIT / picture.LAYER_PROPERTIES
     properties.parent.mkdir(parents=True)
     layers = "".join(HIDDEN_LAYER.format(name=f"{layer}.{datatype}", layer=layer, datatype=datatype)
                      for layer, datatype in (tech.ACTIV, tech.GATPOLY, tech.METAL1, tech.METAL2))

@@ -3,23 +3,21 @@ deck, and on broken inputs."""
 
 import importlib.util
 import math
-import os
 import subprocess
 import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 import pytest
-from pathlib import Path
 
 from conftest import ROOT
-from spurtile import kitlvs
+from spurtile import kitlvs, tech
 from spurtile.checks import latchup, rules, wide_metal
 
 SPEC = importlib.util.spec_from_file_location("rules_cases", ROOT / "tests" / "cases" / "rules" / "cases.py")
 cases = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(cases)
 CASES = {case.name: case for case in cases.cases()}
-DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+DECK = "libs.tech/klayout/tech/drc/run_drc.py"
 TABLES = ("latchup", "metal1", "metaln", "topmetal2")
 
 
@@ -85,7 +83,7 @@ def deck_markers(report):
 @pytest.fixture(scope="module")
 def deck(written, tmp_path_factory):
     folder = tmp_path_factory.mktemp("rules_deck")
-    command = [kitlvs.python(), str(Path(os.environ["PDK_ROOT"], DECK)), f"--path={written[0] / 'all.gds'}",
+    command = [kitlvs.python(), str(tech.kit_file(DECK, "DRC deck", RuntimeError)), f"--path={written[0] / 'all.gds'}",
                "--topcell=all_cases", f"--run_dir={folder}"] + [f"--table={table}" for table in TABLES]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=900)
     # the deck exits 1 when it finds violations, which these cases have

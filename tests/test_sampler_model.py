@@ -1,8 +1,7 @@
 """The sampler's Verilog-A model: reading a run, the fits, the comparison, and the compiled model in
 the ron and th benches at tt. make check-sampler-model compares it with the run of make check."""
 
-import math
-import shutil
+import re
 
 import pytest
 
@@ -106,7 +105,6 @@ def test_committed_model_names_its_run():
 
 
 def parameters():
-    import re
     return {name: float(value) for name, value in
             re.findall(r"parameter real (\w+) = ([-+0-9.eE]+)", VERILOG_A.read_text())}
 

@@ -1,7 +1,6 @@
 """Draw a PNG picture of one cell of a GDS in the kit's own layer colours, for a datasheet."""
 
 import argparse
-import os
 import struct
 import sys
 import zlib
@@ -12,7 +11,7 @@ import klayout.lay as lay
 
 from spurtile import tech
 
-LAYER_PROPERTIES = f"{tech.KIT}/libs.tech/klayout/tech/sg13g2.lyp"
+LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 BACKGROUND = 0xFF000000
 MARGIN = 0.03
@@ -37,13 +36,7 @@ class PictureError(Exception):
 
 
 def layer_properties():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PictureError("PDK_ROOT is not set, so the kit's layer properties cannot be found")
-    path = Path(root, LAYER_PROPERTIES)
-    if not path.is_file():
-        raise PictureError(f"the kit's layer properties are missing: {path}")
-    return path
+    return tech.kit_file(LAYER_PROPERTIES, "layer properties", PictureError, plural=True)
 
 
 def open_view(gds, cell_name):

@@ -17,13 +17,7 @@ class SchematicError(RuntimeError):
 
 
 def xschemrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SchematicError("PDK_ROOT is not set, so the kit's xschemrc cannot be found")
-    path = Path(root, tech.KIT, "libs.tech", "xschem", "xschemrc")
-    if not path.is_file():
-        raise SchematicError(f"the kit's xschemrc is missing: {path}")
-    return path
+    return tech.kit_file("libs.tech/xschem/xschemrc", "xschemrc", SchematicError)
 
 
 def netlist(schematic, folder, library=LIBRARY):

@@ -43,10 +43,7 @@ class Finding:
 
 
 def layer_map_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleError("PDK_ROOT is not set, so the kit's layer properties cannot be found")
-    return Path(root, tech.KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp")
+    return tech.kit_file("libs.tech/klayout/tech/sg13g2.lyp", "layer properties", RuleError, plural=True)
 
 
 def read_layer_map(path):

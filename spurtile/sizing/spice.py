@@ -58,13 +58,7 @@ def corner(name, limits):
 
 
 def spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(root, tech.KIT, "libs.tech", "ngspice", ".spiceinit")
-    if not path.is_file():
-        raise SpiceError(f"the kit's .spiceinit is missing: {path}")
-    return path
+    return tech.kit_file("libs.tech/ngspice/.spiceinit", ".spiceinit", SpiceError)
 
 
 def run(deck, folder, expect=(), osdi=()):
