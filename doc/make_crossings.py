@@ -211,7 +211,9 @@ on the extracted netlist. CI never runs them.
 
 A figure is the worst of its bench's points at that case, judged against the locked limit. A
 stretch row is printed and gates nothing, as in sign-off. The op-amp's offset mismatch row is left out
-(``--samples 0``), so its offset column is the systematic offset.
+(``--samples 0``), so its offset column is the systematic offset. The op-amp's psrr, noise, swing,
+step and cmrr benches and the sampler's stress bench are not run here, so those rows, device_stress
+among them, are not judged at these cases.
 """
 
 
