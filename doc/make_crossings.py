@@ -4,7 +4,6 @@ doc/crossings.csv from the runs."""
 import argparse
 import csv
 import io
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,8 +13,6 @@ from spurtile import values
 CONFIGS = Path("signoff") / "crossings"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 CSV_COLUMNS = ["block", "case", "row", "where", "value", "unit", "limit", "status"]
-COMMIT = re.compile(r"[0-9a-f]{7,40}")
-WORKING_TREE = "working-tree"
 TITLES = {"opamp": "Op-amp", "sampler": "Sampler"}
 
 
@@ -184,11 +181,12 @@ def section(config, judged):
         entries = [entry for entry in judged if entry["case"] == case["name"]]
         missed = [entry["row"] for entry in entries if entry["status"] == "missed"]
         stretch = [entry["row"] for entry in entries if entry["status"] == "stretch, missed"]
-        body.append([case["name"]] + [f"{entry['value']:.4g}" for entry in entries]
-                    + ["; ".join(part for part in ["missed: " + ", ".join(missed) if missed else "met",
-                                                   "stretch missed: " + ", ".join(stretch) if stretch else ""] if part)])
+        status = f"missed: {', '.join(missed)}" if missed else "met"
+        if stretch:
+            status += f"; stretch missed: {', '.join(stretch)}"
+        body.append([case["name"]] + [f"{entry['value']:.4g}" for entry in entries] + [status])
     lines += table(header, body)
-    listed = misses([entry for entry in judged if entry["block"] == config["block"]])
+    listed = misses(judged)
     if listed:
         lines += ["These cases miss a row and are listed on signoff/pending: "
                   + ", ".join(f"``{row}``" for row in listed) + ".", ""]
@@ -217,8 +215,7 @@ among them, are not judged at these cases.
 """
 
 
-def render(sections, commit, command):
-    run = "a working tree" if commit == WORKING_TREE else f"commit {commit}"
+def render(sections, run, command):
     lines = [INTRODUCTION, f"The tables were made by ``{command}`` at {run}.", ""]
     for part in sections:
         lines += part
@@ -228,15 +225,14 @@ def render(sections, commit, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=".")
-    parser.add_argument("--commit", required=True, help=f"the commit of the runs, or {WORKING_TREE}")
+    parser.add_argument("--commit", required=True, help=f"the commit of the runs, or {values.WORKING_TREE}")
     parser.add_argument("--runs", default="build/crossings", help="folder of the runs, one per block")
     parser.add_argument("--read-only", action="store_true", help="read the runs that are there and simulate nothing")
     parser.add_argument("--out", default="doc/crossings.rst")
     parser.add_argument("--csv", default="doc/crossings.csv")
     options = parser.parse_args(argv)
     try:
-        if options.commit != WORKING_TREE and not COMMIT.fullmatch(options.commit):
-            raise CrossingError(f"{options.commit!r} is not a commit hash or {WORKING_TREE}")
+        run = values.run_name(options.commit, CrossingError)
         paths = sorted(Path(options.root, CONFIGS).glob("*.toml"))
         if not paths:
             raise CrossingError(f"no configuration in {CONFIGS}")
@@ -250,7 +246,7 @@ def main(argv=None):
             entries = judge(read_values(Path(options.root, out, "spec", "values.csv"), config), config)
             sections.append(section(config, entries))
             judged += entries
-        text = render(sections, options.commit, "make crossings")
+        text = render(sections, run, "make crossings")
     except CrossingError as error:
         print(f"crossings: {error}; nothing was written", file=sys.stderr)
         return 2

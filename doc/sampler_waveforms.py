@@ -2,11 +2,12 @@
 and the buffered output across the 0.4 V to 0.9 V jump, and a close-up of the hold edge after it."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from spurtile import values
 
 COLUMNS = ["time", "v(vin)", "v(xdut.gate)", "v(vhold)", "v(out)", "v(clk)"]
 # th's third period: VIN jumps from 0.4 V to 0.9 V in hold at 1.8 us, track starts at 2.1 us and
@@ -15,8 +16,6 @@ WINDOW = (1.5e-6, 2.75e-6)
 JUMP = 1.8e-6
 EDGE = 2.6e-6
 CLOSE_UP = (EDGE - 10e-9, EDGE + 30e-9)
-COMMIT = re.compile(r"[0-9a-f]{7,40}")
-WORKING_TREE = "working-tree"
 
 
 class PlotError(Exception):
@@ -104,19 +103,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/sampler", help="the folder of a signoff run of the sampler")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--commit", required=True, help=f"the commit of the run, or {WORKING_TREE}")
+    parser.add_argument("--commit", required=True, help=f"the commit of the run, or {values.WORKING_TREE}")
     parser.add_argument("--command", default="signoff run signoff/sampler.toml")
     parser.add_argument("--out", default="doc/sampler_th.png")
     options = parser.parse_args(argv)
     try:
-        if options.commit != WORKING_TREE and not COMMIT.fullmatch(options.commit):
-            raise PlotError(f"{options.commit!r} is not a commit hash or {WORKING_TREE}")
+        run = values.run_name(options.commit, PlotError)
         waves = read(Path(options.run) / "spec" / "th" / options.corner / "th_waveforms.txt")
         kind = netlist_kind(options.run, options.corner)
     except PlotError as error:
         print(f"waveforms: {error}; nothing was written", file=sys.stderr)
         return 2
-    run = "a working tree" if options.commit == WORKING_TREE else f"commit {options.commit}"
     plot(waves, options.out, f"Sampler th bench at {options.corner}, {kind}, from `{options.command}` at {run}")
     print(f"waveforms: {options.out} from {options.run} at {options.corner}, {run}")
     return 0

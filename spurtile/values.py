@@ -1,7 +1,11 @@
 """Numbers read from run logs and tables, refused with the place they came from."""
 
 import math
+import re
 import tomllib
+
+COMMIT = re.compile(r"[0-9a-f]{7,40}")
+WORKING_TREE = "working-tree"
 
 
 def number(text, where, error=ValueError):
@@ -13,6 +17,13 @@ def number(text, where, error=ValueError):
     if not math.isfinite(value):
         raise error(f"{where}: {text!r} is not finite")
     return value
+
+
+def run_name(commit, error=ValueError):
+    """'commit abc1234' or 'a working tree', for a document that names the run it was made from."""
+    if commit != WORKING_TREE and not COMMIT.fullmatch(commit or ""):
+        raise error(f"{commit!r} is not a commit hash or {WORKING_TREE}")
+    return "a working tree" if commit == WORKING_TREE else f"commit {commit}"
 
 
 def read_toml(path, error=ValueError):

@@ -65,9 +65,9 @@ def test_fits_go_through_a_cubic_and_a_parabola():
 def test_hold_capacitance_by_hand():
     netlist = "".join(f"XCH_{index} VHOLD VSS cap_cmim w=18u l=18u\n" for index in range(1, 5))
     # four plates of 18 by 18 um at 1.516 fF/um2
-    assert model.hold_capacitance(netlist, {"cap_cmim": {"ff_per_um2": 1.516}}) == pytest.approx(4 * 324 * 1.516e-15)
+    assert model.hold_capacitance(netlist, 1.516e-15) == pytest.approx(4 * 324 * 1.516e-15)
     with pytest.raises(model.ModelError):
-        model.hold_capacitance("XCB_1 TOP BOTTOM cap_cmim w=18u l=18u\n", {"cap_cmim": {"ff_per_um2": 1.516}})
+        model.hold_capacitance("XCB_1 TOP BOTTOM cap_cmim w=18u l=18u\n", 1.516e-15)
 
 
 RUN = {"ron": {0.4: 200.0, 0.65: 210.0, 0.9: 230.0}, "step": -0.8e-3}
