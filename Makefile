@@ -8,13 +8,13 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/pyproject.toml
 endif
 KIT := ihp-sg13g2
-BLOCKS := opamp sampler
-CONFIGS := signoff/opamp.toml signoff/sampler.toml signoff/arrays.toml
+BLOCKS := opamp opamp_compact sampler
+CONFIGS := signoff/opamp.toml signoff/opamp_compact.toml signoff/sampler.toml signoff/arrays.toml
 SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py tests/cases/sampler_variants.py \
 	tests/cases/routes.py
 
-.PHONY: all kit layouts check test signoff pending probe clean sizing characterise check-sizing check-klayout-lvs \
-	picture mc datasheet check-datasheet check-rings check-patterns probe-sizings model crossings check-rules check-sampler-model
+.PHONY: all kit layouts check test signoff pending probe clean sizing sizing-compact characterise check-sizing check-klayout-lvs \
+	picture mc range datasheet check-datasheet check-rings check-patterns probe-sizings model crossings check-rules check-sampler-model
 
 all: layouts
 
@@ -30,13 +30,20 @@ $(VENV)/pyproject.toml: pyproject.toml | kit
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	cp pyproject.toml $@
 
+# the op-amp's benches and the track-and-hold are copied with opamp_compact in place of opamp
 layouts: kit $(SETUP)
 	$(PYTHON) -m spurtile.build $(SOURCES) --out build
+	$(PYTHON) -m tools.bench_copies benches/opamp/*.sp benches/sampler/th.sp --cell opamp_compact \
+		--out build/benches/opamp_compact
 
 # sizing is rerun only on request; make builds from the committed blocks/*/sizing.toml
 sizing: kit $(SETUP)
 	$(PYTHON) -m blocks.opamp.sizing --out build/sizing/opamp.toml --work build/sizing/opamp
 	$(PYTHON) -m blocks.sampler.sizing --out build/sizing/sampler.toml --work build/sizing/sampler
+
+# the compact op-amp's search for least area, on four workers
+sizing-compact: kit $(SETUP)
+	$(PYTHON) -m blocks.opamp.compact --out build/sizing/opamp_compact.toml --work build/sizing/opamp_compact
 
 characterise: kit $(SETUP)
 	$(PYTHON) -m spurtile.sizing.characterise --limits signoff/opamp.limits.toml --out build/sizing/devices.toml \
@@ -44,6 +51,7 @@ characterise: kit $(SETUP)
 
 check-sizing: layouts
 	$(PYTHON) -m spurtile.checks.offset_rule build/spice/opamp.spice
+	$(PYTHON) -m spurtile.checks.offset_rule build/spice/opamp_compact.spice
 
 check-klayout-lvs: layouts
 	$(PYTHON) -m spurtile.checks.klayout_lvs $(BLOCKS)
@@ -62,19 +70,33 @@ check-patterns: kit $(SETUP)
 # the datasheets' pictures of the layouts; doc/opamp_layout.png and doc/sampler_layout.png are committed
 picture: layouts
 	$(PYTHON) -m tools.picture build/gds/opamp.gds opamp --out doc/opamp_layout.png --width 1200
+	$(PYTHON) -m tools.picture build/gds/opamp_compact.gds opamp_compact --out doc/opamp_compact_layout.png --width 900
 	$(PYTHON) -m tools.picture build/gds/sampler.gds sampler --out doc/sampler_layout.png --width 1200
 
-# the offset row with 300 mismatch samples at every corner, outside CI; runs land in build/signoff/opamp.sim.dc
+# the offset row with 300 mismatch samples, outside CI: the op-amp at every corner, and the compact op-amp
+# at the corner of its worst offset in its own signoff run; runs land in build/signoff/NAME.sim.dc
 mc: layouts
 	signoff sim signoff/opamp.toml dc --samples 300
+	corner=$$($(PYTHON) -m tools.worst_corner build/signoff/opamp_compact/report.json offset) && \
+		signoff sim signoff/opamp_compact.toml dc --samples 300 --corner $$corner
+
+# both op-amps as followers at nine input levels across 0.4 V to 0.9 V, outside CI
+RANGE_LEVELS := 0.4,0.4625,0.525,0.5875,0.65,0.7125,0.775,0.8375,0.9
+range: layouts
+	signoff sim signoff/opamp.toml range --at vin=$(RANGE_LEVELS)
+	signoff sim signoff/opamp_compact.toml range --at vin=$(RANGE_LEVELS)
 
 # The datasheet names the commit of its runs, so it is made only from a tree without changes.
 datasheet: kit $(SETUP)
 	@test -z "$$(git status --porcelain)" || { echo "datasheet: commit the changes first, the datasheet names the commit of its runs" >&2; exit 1; }
 	$(MAKE) layouts
 	signoff run signoff/opamp.toml
-	$(MAKE) mc
-	$(PYTHON) doc/make_datasheet.py --run build/signoff/opamp --mc build/signoff/opamp.sim.dc --commit $$(git rev-parse --short HEAD)
+	signoff run signoff/opamp_compact.toml
+	$(MAKE) mc range
+	$(PYTHON) doc/make_datasheet.py --run build/signoff/opamp --mc build/signoff/opamp.sim.dc \
+		--compact-run build/signoff/opamp_compact --compact-mc build/signoff/opamp_compact.sim.dc \
+		--range-wide build/signoff/opamp.sim.range --range-compact build/signoff/opamp_compact.sim.range \
+		--commit $$(git rev-parse --short HEAD)
 
 # The model and the crossing study name the commit of their runs, so they too are made only from a
 # tree without changes. Neither runs in CI.
@@ -98,6 +120,7 @@ crossings: kit $(SETUP)
 # the generator on this build's own run, into build/doc, so a change in signoff's report shows at once
 check-datasheet: kit $(SETUP)
 	$(PYTHON) doc/make_datasheet.py --run build/signoff/opamp --out build/doc/opamp.rst --bode build/doc/opamp_bode.png \
+		--compact-run build/signoff/opamp_compact --compact-bode build/doc/opamp_compact_bode.png \
 		--commit $$(test -z "$$(git status --porcelain 2>/dev/null)" && git rev-parse --short HEAD 2>/dev/null || echo working-tree)
 
 test: layouts

@@ -1,4 +1,5 @@
-"""Write the op-amp datasheet from a signoff run, its 300-sample Monte Carlo and the loop bench's data at tt."""
+"""Write the op-amp datasheet from a signoff run, its 300-sample Monte Carlo and the loop bench's data at tt,
+with a section on the compact op-amp from its own runs."""
 
 import argparse
 import csv
@@ -27,6 +28,7 @@ LOOP_ROWS = {"dc_gain": "loop.dc_gain_db", "unity_gain_bandwidth": "loop.ugb_mhz
 GAIN_FREQUENCY = 10.0
 BODE_CORNER = "tt"
 CELL_FIGURES = {"area_um2", "width_um", "height_um"}
+RANGE_LEVELS = 9
 
 
 class DatasheetError(Exception):
@@ -59,7 +61,8 @@ def read_config(root, path):
     tops = [cell for cell in config.get("cell", []) if cell.get("lef")]
     if len(tops) != 1:
         raise DatasheetError(f"{path} must give exactly one cell with a LEF, found {len(tops)}")
-    return {"corners": corners, "specs": specs, "faults": config.get("fault", []), "top": tops[0]}
+    return {"corners": corners, "specs": specs, "faults": config.get("fault", []), "top": tops[0],
+            "library": config.get("library", {}).get("cells", [])}
 
 
 def read_text(path):
@@ -365,9 +368,13 @@ def corner_table(specs, figures, corners):
 
 
 def monte_carlo(mc, specs, corners):
-    """The offset row's spread at each corner from a longer run, and its sample count."""
+    """The offset row's spread at each corner of a longer run, its sample count and its corners. The run
+    may hold fewer corners than the specification, but at least one."""
     figures = [figure for figure in read_values(Path(mc, "spec", "values.csv"), specs, corners)
                if figure[0] == "offset"]
+    corners = [corner for corner in corners if any(figure[1] == corner for figure in figures)]
+    if not corners:
+        raise DatasheetError("the Monte Carlo run has no offset figure at any corner")
     found = per_corner(figures, "offset", corners)
     if len(found) != 1:
         raise DatasheetError(f"the Monte Carlo run has {len(found)} kinds of offset figure, expected one")
@@ -382,7 +389,96 @@ def monte_carlo(mc, specs, corners):
     bench = specs["offset"]["figure"].partition(".")[0]
     table = read_table(Path(mc, "spec", "table.md"),
                        {name: spec for name, spec in specs.items() if spec["figure"].startswith(bench + ".")})
-    return int(match[1]), table["offset"], list_table(["Corner", "mean - 3 sigma (mV)", "mean + 3 sigma (mV)"], rows)
+    return (int(match[1]), table["offset"], list_table(["Corner", "mean - 3 sigma (mV)", "mean + 3 sigma (mV)"], rows),
+            corners)
+
+
+def follower_range(folder, corners):
+    """(bow, span) in mV of the follower error at each corner from a range run over several input levels:
+    the largest distance from the line through the lowest and highest level, and highest less lowest."""
+    path = Path(folder, "spec", "values.csv")
+    found = {}
+    for number_, entry in enumerate(csv.DictReader(read_text(path).splitlines()), 2):
+        if list(entry) != VALUE_COLUMNS:
+            raise DatasheetError(f"{path}: the columns are {list(entry)}, not {VALUE_COLUMNS}")
+        match = re.fullmatch(r"(\w+) vin=([0-9.]+)", entry["where"] or "")
+        if entry["row"] != "input_range" or not match:
+            raise DatasheetError(f"{path}:{number_}: {entry['row']} at {entry['where']!r} is not an input_range figure")
+        level = number(match[2], f"{path}:{number_}")
+        found.setdefault(match[1], {})[level] = number(entry["value"], f"{path}:{number_}")
+    figures = {}
+    for corner in corners:
+        levels = found.get(corner, {})
+        if len(levels) < RANGE_LEVELS:
+            raise DatasheetError(f"{path}: {len(levels)} input levels at {corner}, fewer than {RANGE_LEVELS}")
+        low, high = min(levels), max(levels)
+        slope = (levels[high] - levels[low]) / (high - low)
+        bow = max(abs(error - levels[low] - slope * (level - low)) for level, error in levels.items())
+        figures[corner] = (bow, max(levels.values()) - min(levels.values()))
+    return figures
+
+
+def range_table(wide, compact, corners):
+    rows = [[corner, format_value(wide[corner][0]), format_value(wide[corner][1]), format_value(compact[corner][0]),
+             format_value(compact[corner][1])] for corner in corners]
+    return list_table(["Corner", "opamp bow (mV)", "opamp span (mV)", "opamp_compact bow (mV)",
+                       "opamp_compact span (mV)"], rows)
+
+
+def area_split(report, config):
+    """The top cell's area shared among its MOS and resistor arrays, its capacitor arrays and the rest,
+    which is routing, gaps and the outer ring."""
+    figures = report["figures"]
+    top = config["top"]["name"]
+    areas = {}
+    for cell in config["library"] + [top]:
+        if f"{cell}.area_um2" not in figures:
+            raise DatasheetError(f"the run's report has no area of {cell}")
+        areas[cell] = figures[f"{cell}.area_um2"]
+    capacitors = sum(area for cell, area in areas.items() if cell != top and cell.endswith("_cc"))
+    devices = sum(area for cell, area in areas.items() if cell != top and not cell.endswith("_cc"))
+    whole = areas[top]
+    rest = whole - devices - capacitors
+    if rest < 0:
+        raise DatasheetError(f"the arrays of {top} cover {devices + capacitors:.1f} um2, more than its {whole:.1f} um2")
+    rows = [[label, format_value(value), f"{100 * value / whole:.0f}"]
+            for label, value in (("MOS and resistor arrays with their rings", devices), ("Cc", capacitors),
+                                 ("routing, gaps and the outer ring", rest), ("whole cell", whole))]
+    return list_table(["Part", "Area (um2)", "Share (%)"], rows)
+
+
+def device_table(path):
+    """The compact op-amp's devices from its sizing file, with the currents of its mirror ratios."""
+    sizing = read_toml(path)
+    try:
+        pair, load, m6, bias, rc, cc = (sizing[key] for key in ("pair", "load", "m6", "bias", "rc", "cc"))
+        unit = sizing["reference"]["current_ua"] / bias["reference_units"]
+        tail, sink = unit * bias["tail_units"], unit * bias["sink_units"]
+
+        def width(size, units):
+            return format_value(2 * size["finger"] * units)
+
+        rows = [
+            ["M1, M2", "sg13_lv_nmos", f"{width(pair, pair['units'])}/{format_value(pair['length'])} each",
+             f"{pair['units']} units of 2 x {format_value(pair['finger'])} um per device", f"{format_value(tail / 2)} uA each"],
+            ["M3, M4", "sg13_lv_pmos", f"{width(load, load['units'])}/{format_value(load['length'])} each",
+             f"{load['units']} units of 2 x {format_value(load['finger'])} um per device", f"{format_value(tail / 2)} uA each"],
+            ["M6", "sg13_lv_pmos", f"{width(m6, m6['units'])}/{format_value(m6['length'])}",
+             f"{m6['units']} units of 2 x {format_value(m6['finger'])} um in {m6.get('rows', 1)} rows", f"{format_value(sink)} uA"],
+            ["M8, M5, M7", "sg13_lv_nmos",
+             ", ".join(f"{width(bias, bias[key])}/{format_value(bias['length'])}"
+                       for key in ("reference_units", "tail_units", "sink_units")),
+             f"{bias['reference_units']}, {bias['tail_units']} and {bias['sink_units']} units of 2 x "
+             f"{format_value(bias['finger'])} um in {bias.get('rows', 1)} rows",
+             f"{format_value(unit * bias['reference_units'])}, {format_value(tail)} and {format_value(sink)} uA"],
+            ["Rc", "rppd", f"{rc['segments']} segment of {format_value(rc['width'])}/{format_value(rc['length'])}",
+             "between dummy segments", ""],
+            ["Cc", "cap_cmim", f"{cc['plates']} plate of {format_value(cc['side'])} x {format_value(cc['side'])}",
+             "", ""],
+        ]
+    except (KeyError, TypeError) as error:
+        raise DatasheetError(f"{path} lacks {error} for the device table") from None
+    return list_table(["Device", "Kit device", "W/L (um)", "Drawn as", "Design current"], rows)
 
 
 def verdict_text(report):
@@ -438,15 +534,37 @@ def fields(options):
         "bode": Path(options.bode).name,
     }
     if options.mc:
-        samples, worst, table_text = monte_carlo(options.mc, specs, corners)
-        text = (f"``make mc`` (``signoff sim {options.config} dc --samples {samples}``) {run_name} gave these "
-                f"spreads with {samples} samples at each corner, against {specs['offset']['samples']} in the "
+        samples, worst, table_text, sampled = monte_carlo(options.mc, specs, corners)
+        where = "at each corner" if sampled == corners else "at " + ", ".join(sampled)
+        flag = "" if sampled == corners else " --corner " + ",".join(sampled)
+        text = (f"``make mc`` (``signoff sim {options.config} dc --samples {samples}{flag}``) {run_name} gave these "
+                f"spreads with {samples} samples {where}, against {specs['offset']['samples']} in the "
                 f"signoff run. The end "
                 f"furthest from zero is {worst['Worst']} mV at {worst['Where'].split(',')[0]}.")
         values["mc_text"] = textwrap.fill(text, 100, break_on_hyphens=False) + "\n\n" + table_text
     else:
         values["mc_text"] = "The longer Monte Carlo run (``make mc``) was not run for this build."
+    values["area_split"] = area_split(report, config)
     return values, (frequency, gain, phase, found)
+
+
+def compact_section(options):
+    """The compact op-amp's section, from its own signoff run and template, and its Bode plot."""
+    compact = argparse.Namespace(**vars(options))
+    compact.config, compact.run, compact.mc = options.compact_config, options.compact_run, options.compact_mc
+    values, loop = fields(compact)
+    values["devices"] = device_table(Path(options.root, options.compact_sizing))
+    if options.range_wide and options.range_compact:
+        corners = read_config(options.root, options.compact_config)["corners"]
+        values["range_table"] = range_table(follower_range(options.range_wide, corners),
+                                            follower_range(options.range_compact, corners), corners)
+    else:
+        values["range_table"] = "The range runs at nine levels (``make range``) were not run for this build."
+    template = string.Template(read_text(options.compact_template))
+    try:
+        return template.substitute(values), loop
+    except KeyError as error:
+        raise DatasheetError(f"{options.compact_template} asks for {error.args[0]!r}, which the generator does not know") from None
 
 
 def write(options):
@@ -454,6 +572,11 @@ def write(options):
         raise DatasheetError(f"{options.commit!r} is not a commit hash or {WORKING_TREE}")
     template = string.Template(read_text(options.template))
     values, (frequency, gain, phase, found) = fields(options)
+    compact = None
+    if options.compact_run:
+        values["compact"], compact = compact_section(options)
+    else:
+        values["compact"] = "The compact op-amp's runs were not given to this build's datasheet."
     try:
         text = template.substitute(values)
     except KeyError as error:
@@ -463,6 +586,8 @@ def write(options):
 
     note = f"generated by doc/make_datasheet.py from the loop bench of a signoff run, commit {options.commit}"
     bode_plot(frequency, gain, phase, found, options.bode, note)
+    if compact:
+        bode_plot(*compact, options.compact_bode, note.replace("a signoff run", "the compact op-amp's signoff run"))
     out = Path(options.out)
     try:
         out.parent.mkdir(parents=True, exist_ok=True)
@@ -482,6 +607,14 @@ def main(argv=None):
     parser.add_argument("--template", default="doc/opamp.rst.in")
     parser.add_argument("--out", default="doc/opamp.rst")
     parser.add_argument("--bode", default="doc/opamp_bode.png")
+    parser.add_argument("--compact-config", default="signoff/opamp_compact.toml")
+    parser.add_argument("--compact-run", help="the folder of the compact op-amp's `signoff run`")
+    parser.add_argument("--compact-mc", help="the folder of the compact op-amp's 300-sample run")
+    parser.add_argument("--compact-template", default="doc/opamp_compact.rst.in")
+    parser.add_argument("--compact-sizing", default="blocks/opamp/sizing_compact.toml")
+    parser.add_argument("--compact-bode", default="doc/opamp_compact_bode.png")
+    parser.add_argument("--range-wide", help="the folder of the op-amp's range run at nine levels")
+    parser.add_argument("--range-compact", help="the folder of the compact op-amp's range run at nine levels")
     options = parser.parse_args(argv)
     try:
         write(options)

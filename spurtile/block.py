@@ -17,13 +17,15 @@ class Instance:
 @dataclass
 class Block:
     """`pins` gives each port's LEF direction and use, such as {"VDD": ("INOUT", "POWER")}, and `ring`
-    the port that the block's outer p+ ring is tied to, if it has one."""
+    the port that the block's outer p+ ring is tied to, if it has one. `options` holds choices that its
+    floorplan reads, such as which row an array stands in."""
 
     name: str
     ports: list
     instances: list
     pins: dict = field(default_factory=dict)
     ring: str = ""
+    options: dict = field(default_factory=dict)
 
     def __post_init__(self):
         names = [instance.name for instance in self.instances]

@@ -491,3 +491,74 @@ def test_hand_figures_hold_together():
     x = math.sqrt((math.sqrt(1.04) - 1) / 0.02)
     margin = 180 - math.degrees(math.atan(x * 1e3)) - math.degrees(math.atan(x * 0.1))
     assert (x, margin) == (pytest.approx(HAND["unity_gain_bandwidth"], rel=1e-5), pytest.approx(HAND["phase_margin"], abs=1e-3))
+
+
+# the compact op-amp's section
+
+def range_values(errors):
+    rows = ["row,where,value,unit,netlist"]
+    for corner, by_level in errors.items():
+        rows += [f"input_range,{corner} vin={level},{error},mV,layout" for level, error in by_level.items()]
+    return "\n".join(rows) + "\n"
+
+
+LEVELS = [0.4 + 0.0625 * step for step in range(9)]
+
+
+def test_follower_range_by_hand(tmp_path):
+    # the line through -1.0 at 0.4 V and -0.2 at 0.9 V is -0.6 at 0.65 V; -0.1 there is 0.5 mV off it
+    errors = {level: -1.0 + 1.6 * (level - 0.4) for level in LEVELS}
+    errors[LEVELS[4]] = -0.1
+    for corner_errors in (errors, dict(reversed(list(errors.items())))):
+        (tmp_path / "spec").mkdir(exist_ok=True)
+        (tmp_path / "spec" / "values.csv").write_text(range_values({"tt": corner_errors, "ss_hot": corner_errors}))
+        bow, span = datasheet.follower_range(tmp_path, CORNERS)["ss_hot"]
+        assert bow == pytest.approx(0.5)
+        assert span == pytest.approx(0.9)
+
+
+def test_follower_range_with_too_few_levels_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(range_values({"tt": {0.4: 1.0, 0.9: 1.0},
+                                                                "ss_hot": {level: 0.0 for level in LEVELS}}))
+    with pytest.raises(datasheet.DatasheetError, match="2 input levels at tt"):
+        datasheet.follower_range(tmp_path, CORNERS)
+
+
+def test_follower_range_garbled_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ninput_range,tt,1.0,mV,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="not an input_range figure"):
+        datasheet.follower_range(tmp_path, CORNERS)
+
+
+def test_area_split():
+    config = {"top": {"name": "top"}, "library": ["top_pair", "top_cc"]}
+    report_ = {"figures": {"top.area_um2": 1000.0, "top_pair.area_um2": 300.0, "top_cc.area_um2": 200.0}}
+    text = datasheet.area_split(report_, config)
+    for area, share in (("300.0", "30"), ("200.0", "20"), ("500.0", "50"), ("1,000", "100")):
+        assert f"     - {area}\n     - {share}\n" in text + "\n", (area, text)
+    report_["figures"]["top_pair.area_um2"] = 900.0
+    with pytest.raises(datasheet.DatasheetError, match="more than its 1000.0 um2"):
+        datasheet.area_split(report_, config)
+    del report_["figures"]["top_cc.area_um2"]
+    with pytest.raises(datasheet.DatasheetError, match="no area of top_cc"):
+        datasheet.area_split(report_, config)
+
+
+def test_monte_carlo_at_one_corner_is_named(project):
+    rows = ["row,where,value,unit,netlist", 'offset,"ss_hot, 3sigma of 300 samples",-3.6,mV,layout',
+            'offset,"ss_hot, 3sigma of 300 samples",3.4,mV,layout']
+    (project / "mc" / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    assert generate(project) == 0
+    text = " ".join(written(project).split())
+    assert "dc --samples 300 --corner ss_hot``)" in text
+    assert "300 samples at ss_hot, against 30" in text
+
+
+def test_device_table_from_a_sizing(tmp_path, root):
+    table = datasheet.device_table(root / "blocks" / "opamp" / "sizing_compact.toml")
+    assert "sg13_lv_nmos" in table and "cap_cmim" in table
+    (tmp_path / "sizing.toml").write_text("[pair]\nlength = 1.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="lacks"):
+        datasheet.device_table(tmp_path / "sizing.toml")

@@ -9,6 +9,7 @@ from spurtile.passive import Capacitor, PassiveArray, Resistor
 from spurtile.pattern import DUMMY, Device, MosArray
 
 SIZING = Path(__file__).with_name("sizing.toml")
+COMPACT = Path(__file__).with_name("sizing_compact.toml")
 PINS = {"INP": ("INPUT", "ANALOG"), "INN": ("INPUT", "ANALOG"), "OUT": ("OUTPUT", "ANALOG"),
         "IBIAS": ("INPUT", "ANALOG"), "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 PORTS = list(PINS)
@@ -86,19 +87,42 @@ def m6(sizing=None):
     size = sizing["m6"]
     return MosArray(
         name="opamp_m6", polarity="pmos", width=size["finger"], length=size["length"],
-        pattern=["D" + "A" * size["units"] + "D"],
+        pattern=stacked_rows({"A": size["units"]}, size.get("rows", 1)),
         devices={"A": Device("M6", drain="OUT", gate="N2", source="VDD")},
         ports=["N2", "OUT", "VDD"])
+
+
+def stacked_rows(counts, rows):
+    """The letters spread along one sequence, symmetric about its middle where the counts allow, and
+    cut into `rows` rows of equal columns read back and forth. A short last row is filled out with
+    dummies at both ends, and every row ends in dummies."""
+    if rows < 1:
+        raise ValueError(f"a bias array needs at least one row, not {rows}")
+    middle = {letter: count % 2 for letter, count in counts.items() if count % 2}
+    side = spread({letter: count // 2 for letter, count in counts.items() if count // 2})
+    sequence = side[::-1] + "".join(sorted(middle)) + side
+    columns = -(-len(sequence) // rows)
+    if (rows - 1) * columns >= len(sequence):
+        raise ValueError(f"{len(sequence)} units do not fill {rows} rows")
+    cut = [sequence[start:start + columns] for start in range(0, len(sequence), columns)]
+    short = columns - len(cut[-1])
+    cut[-1] = DUMMY * (short // 2) + cut[-1] + DUMMY * (short - short // 2)
+    return [DUMMY + (row if index % 2 == 0 else row[::-1]) + DUMMY for index, row in enumerate(cut)]
 
 
 def bias(sizing=None):
     sizing = sizing or read_sizing()
     size = sizing["bias"]
-    if size["reference_units"] != 1:
-        raise ValueError("the bias row is mirrored about a single reference unit")
+    counts = {"A": size["reference_units"], "B": size["tail_units"], "C": size["sink_units"]}
+    if "rows" in size:
+        pattern = stacked_rows(counts, size["rows"])
+    elif size["reference_units"] == 1:
+        pattern = folded_rows("A", {"B": size["tail_units"], "C": size["sink_units"]})
+    else:
+        raise ValueError("the bias row is mirrored about a single reference unit unless the sizing gives its rows")
     return MosArray(
         name="opamp_bias", polarity="nmos", width=size["finger"], length=size["length"],
-        pattern=folded_rows("A", {"B": size["tail_units"], "C": size["sink_units"]}),
+        pattern=pattern,
         devices={"A": Device("M8", drain="IBIAS", gate="IBIAS", source="VSS"),
                  "B": Device("M5", drain="TAIL", gate="IBIAS", source="VSS"),
                  "C": Device("M7", drain="OUT", gate="IBIAS", source="VSS")},
@@ -133,7 +157,7 @@ def cc(sizing=None):
     # dummy plates sit on OUT, which the bottom plates already reach
     return PassiveArray(
         name="opamp_cc", kind="cap_cmim", width=size["side"], length=size["side"],
-        pattern=plate_rows(size["plates"]),
+        pattern=plate_rows(size["plates"], most=size.get("columns", 8)),
         devices={"C": Capacitor("CC", top="NC", bottom="OUT")}, dummy="OUT",
         ports=["NC", "OUT"])
 
@@ -150,7 +174,34 @@ def opamp(sizing=None):
     ], PINS, ring="VSS")
 
 
-# drawn arrays, and the top cell with its floorplan
+def compact(sizing=None):
+    """The op-amp drawn for area: the same circuit from blocks/opamp/sizing_compact.toml, its arrays
+    named opamp_compact_pair and so on. It lists its instances itself, so that a fault planted in the
+    op-amp's own list leaves it alone."""
+    sizing = sizing or read_sizing(COMPACT)
+    block = Block("opamp", PORTS, [
+        Instance("PAIR", pair(sizing), {net: net for net in ["INN", "INP", "N1", "N2", "TAIL", "VSS"]}),
+        Instance("LOAD", load(sizing), {"N1": "N1", "N2": "N2", "VDD": "VDD"}),
+        Instance("M6", m6(sizing), {"N2": "N2", "OUT": "OUT", "VDD": "VDD"}),
+        Instance("BIAS", bias(sizing), {net: net for net in ["IBIAS", "TAIL", "OUT", "VSS"]}),
+        Instance("RC", rc(sizing), {"N2": "N2", "NC": "NC", "VSS": "VSS"}),
+        Instance("CC", cc(sizing), {"NC": "NC", "OUT": "OUT"}),
+    ], PINS, ring="VSS", options=dict(sizing.get("floorplan", {})))
+    block.rename("opamp_compact")
+    return block
+
+
+def _compact_array(describe_wide, name):
+    def describe():
+        array = describe_wide(read_sizing(COMPACT))
+        array.name = name
+        return array
+    return describe
+
+
+# drawn arrays, and the top cells with their floorplans
 ARRAYS = {"opamp_pair": pair, "opamp_load": load, "opamp_bias": bias, "opamp_m6": m6, "opamp_rc": rc,
           "opamp_cc": cc}
-BLOCKS = {"opamp": (opamp, floorplan.draw)}
+ARRAYS.update({name.replace("opamp", "opamp_compact"): _compact_array(describe, name.replace("opamp", "opamp_compact"))
+               for name, describe in list(ARRAYS.items())})
+BLOCKS = {"opamp": (opamp, floorplan.draw), "opamp_compact": (compact, floorplan.draw_compact)}

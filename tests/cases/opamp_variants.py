@@ -1,4 +1,6 @@
-"""Op-amp top cells on sizes that its floorplan was not drawn for, signed off in signoff/arrays.toml."""
+"""Op-amp top cells on sizes that its floorplans were not drawn for, signed off in signoff/arrays.toml.
+Each sizing is drawn by the wide floorplan, and again by the compact one as NAME_compact, beside the wide
+op-amp's own sizing as opamp_wide_compact."""
 
 import copy
 
@@ -67,5 +69,31 @@ def variant(name):
     return describe
 
 
+# where the compact floorplan puts Rc and its tracks for each sizing, every choice on several sizings
+COMPACT_OPTIONS = {
+    "opamp_wide": {"rc_row": "pair", "tracks": "over"},
+    "opamp_v1": {"rc_row": "pair", "tracks": "band"},
+    "opamp_v2": {"rc_row": "top", "tracks": "over"},
+    "opamp_v3": {"rc_row": "pair", "tracks": "over"},
+    "opamp_v4": {"rc_row": "top", "tracks": "band"},
+    "opamp_v5": {"rc_row": "top", "tracks": "over"},
+    "opamp_v6": {"rc_row": "pair", "tracks": "band"},
+    "opamp_v7": {"rc_row": "top", "tracks": "band"},
+    "opamp_v8": {"rc_row": "pair", "tracks": "over"},
+    "opamp_v9": {"rc_row": "top", "tracks": "over"},
+}
+
+
+def compact(name, options=None):
+    def describe():
+        block = cells.opamp() if name == "opamp_wide" else variant(name)()
+        block.pins = {}
+        block.rename(f"{name}_compact")
+        block.options = dict(options or COMPACT_OPTIONS[name])
+        return block
+    return describe
+
+
 ARRAYS = {}
 BLOCKS = {name: (variant(name), floorplan.draw) for name in CHANGES}
+BLOCKS.update({f"{name}_compact": (compact(name), floorplan.draw_compact) for name in ["opamp_wide", *CHANGES]})
