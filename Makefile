@@ -13,7 +13,7 @@ CONFIGS := signoff/opamp.toml signoff/opamp_compact.toml signoff/sampler.toml si
 SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py tests/cases/sampler_variants.py \
 	tests/cases/routes.py
 
-.PHONY: all kit layouts check test signoff pending probe clean sizing sizing-compact characterise check-sizing check-klayout-lvs \
+.PHONY: all kit layouts check checks test signoff pending probe clean sizing sizing-compact characterise check-sizing check-klayout-lvs \
 	picture mc range datasheet check-datasheet check-rings check-patterns probe-sizings model crossings check-rules check-sampler-model
 
 all: layouts
@@ -67,7 +67,7 @@ check-rules: layouts
 check-patterns: kit $(SETUP)
 	$(PYTHON) -m spurtile.checks.patterns tests/cases/patterns/patterns.py --out build/patterns
 
-# the datasheets' pictures of the layouts; doc/opamp_layout.png and doc/sampler_layout.png are committed
+# the datasheets' pictures of the layouts, which are committed
 picture: layouts
 	$(PYTHON) -m tools.picture build/gds/opamp.gds opamp --out doc/opamp_layout.png --width 1200
 	$(PYTHON) -m tools.picture build/gds/opamp_compact.gds opamp_compact --out doc/opamp_compact_layout.png --width 900
@@ -142,7 +142,12 @@ probe-sizings: kit $(SETUP)
 	$(PYTHON) -m tools.probe_sizings --block $(or $(BLOCK),opamp) --count 100 --seed 1 --workers 4 \
 		--out build/probe_sizings$(if $(filter-out opamp,$(or $(BLOCK),opamp)),_$(BLOCK))
 
-check: test check-sizing check-klayout-lvs check-rings check-patterns check-rules signoff check-datasheet check-sampler-model
+# The test suite runs on one core beside signoff, which leaves a core idle between its runs; -O keeps the
+# output of each target together, and -k runs the rest where one fails.
+check:
+	@status=0; $(MAKE) -j2 -k -O checks || status=1; $(MAKE) check-datasheet check-sampler-model || status=1; exit $$status
+
+checks: test check-sizing check-klayout-lvs check-rings check-patterns check-rules signoff
 
 clean:
 	rm -rf build

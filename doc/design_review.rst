@@ -263,3 +263,8 @@ found, recorded here because they changed the plan's allowances and the floorpla
      - The kit's DRC deck takes the wide-metal spacing rules (M1.e to M5.f, TM2.bR) as a spacing check between the layer and its own wide part. That check is shielded, so where both lines are wide each hides behind its own copy in the layer, and two Metal2 lines 0.5 um wide and 0.235 um apart pass its M2.e. signoff's DRC, which runs that deck, cannot see such a pair.
      - make check-rules measures the same rules without shielding on every built cell and fails a cell with such a pair. No built cell has one at 0be2e44.
      - tests/test_rules.py (the case m2_both_wide, flagged by the script and listed as missed by the deck) and make check-rules in CI
+   * - 27
+     - high
+     - A provisional compact sizing (pair 2 units of 2 x 4 um at 2 um, load 2 units of 2 x 2 um) met the offset row with 30 samples at tt on the schematic (3 sigma 4.14 mV, sigma 1.29 mV), while the offset predicted from the kit's Pelgrom coefficients was a sigma of 1.61 mV. 300 samples at tt gave a sigma of 1.68 mV and a 3 sigma of 5.27 mV, so the 30 samples had been a lucky draw and the design had 0.7 mV to spare, not 1.9.
+     - The compact search holds the predicted three sigma plus the systematic offset under 4.8 mV, 80 percent of the row, and make mc runs 300 samples of the compact cell at its worst corner.
+     - tests/test_compact.py (the predicted sigma against a 30-sample run of its own at tt), and make mc for the datasheet

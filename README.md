@@ -72,21 +72,23 @@ before any file is written.
 | Command | What it does |
 |---|---|
 | `make` | makes `.venv/` where it is missing or older than pyproject.toml, then builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck, and the blocks' LEF abstracts), and ends with a line that names the folders and the number of cells |
-| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `make check-rings`, `make check-patterns`, `make check-rules`, `signoff run` on every configuration in signoff/ and `make check-datasheet` |
+| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `make check-rings`, `make check-patterns`, `make check-rules` and `signoff run` on every configuration in signoff/, two at a time with each one's output kept together, then `make check-datasheet` and `make check-sampler-model` |
 | `make check-rings` | checks every guard ring of every built cell against its description: closed, around its own devices, in its implant or well, covered by Metal1, contacted along its length and tied through metal to its net's pin |
 | `make check-patterns` | extracts every pattern of tests/cases/patterns/ with the kit's KLayout deck and compares it with the netlister, per finger and merged, and reads the finger order back from the device positions |
 | `make check-rules` | measures LU.b and the wide-metal spacing rules on every GDS in build/gds and prints each rule's worst figure per cell against its limit |
-| `make check-klayout-lvs` | matches build/gds/opamp.gds against build/cdl/opamp.cdl in the kit's KLayout LVS deck, beside signoff's Magic and Netgen; it fails when the deck cannot run or its report cannot be read |
-| `make picture` | draws doc/opamp_layout.png and doc/sampler_layout.png from the blocks' GDS with the kit's layer properties |
-| `make mc` | runs the offset row with 300 mismatch samples at every corner on the extracted op-amp (`signoff sim signoff/opamp.toml dc --samples 300`, a few minutes on 8 cores); CI runs the 30 samples of the specification instead |
-| `make datasheet` | on a tree without uncommitted changes, builds, runs `signoff run signoff/opamp.toml` and `make mc`, and writes doc/opamp.rst and its Bode plot doc/opamp_bode.png from doc/opamp.rst.in with doc/make_datasheet.py, naming the commit of the runs |
+| `make check-klayout-lvs` | matches build/gds/opamp.gds, opamp_compact.gds and sampler.gds against their CDL in the kit's KLayout LVS deck, beside signoff's Magic and Netgen; it fails when the deck cannot run or its report cannot be read |
+| `make picture` | draws doc/opamp_layout.png, doc/opamp_compact_layout.png and doc/sampler_layout.png from the blocks' GDS with the kit's layer properties |
+| `make mc` | runs the offset row with 300 mismatch samples at every corner on the extracted op-amp (`signoff sim signoff/opamp.toml dc --samples 300`, a few minutes on 8 cores), and on the compact op-amp at the corner of its worst offset in build/signoff/opamp_compact; CI runs the 30 samples of the specification instead |
+| `make range` | runs both op-amps as followers on their extracted netlists at nine input levels across 0.4 V to 0.9 V, for the datasheet |
+| `make sizing-compact` | reruns the compact op-amp's area search into build/sizing/opamp_compact.toml (about twelve minutes on eight workers) |
+| `make datasheet` | on a tree without uncommitted changes, builds, runs `signoff run` on signoff/opamp.toml and signoff/opamp_compact.toml, `make mc` and `make range`, and writes doc/opamp.rst with its Bode plots doc/opamp_bode.png and doc/opamp_compact_bode.png from doc/opamp.rst.in and doc/opamp_compact.rst.in with doc/make_datasheet.py, naming the commit of the runs |
 | `make check-datasheet` | runs the same generator on this build's signoff run into build/doc/, without the 300-sample run; `make check` calls it after signoff |
 | `make model` | on a tree without uncommitted changes, builds, runs `signoff run signoff/opamp.toml` and writes blocks/opamp/opamp.va from its figures at tt and the sizing with blocks/opamp/model.py, then runs the sampler's spec and writes blocks/sampler/sampler.va with blocks/sampler/model.py, each naming the commit of its run |
 | `make crossings` | on a tree without uncommitted changes, builds and runs every block's crossing corners (signoff/crossings/*.toml) with `signoff sim` on the extracted netlists, and writes doc/crossings.rst and doc/crossings.csv with doc/make_crossings.py; CI never runs it |
 | `make check-sampler-model` | compiles blocks/sampler/sampler.va and compares its on-resistance and hold-edge step in the ron and th benches at tt with build/signoff/sampler; `make check` runs it after signoff |
 | `python3 doc/sampler_waveforms.py --commit REV` | draws doc/sampler_th.png, th's waveforms at tt across the 0.4 V to 0.9 V jump and a close-up of the hold edge, from build/signoff/sampler, the run at that commit |
 | `make pending` | prints signoff/pending, the list of what is not met or not built yet |
-| `make check-sizing` | reads build/spice/opamp.spice and checks the offset rule (W/L)6/(W/L)3 = 2(W/L)7/(W/L)5 within one M6 unit, and that M3, M4 and M6 share their length and inversion level |
+| `make check-sizing` | reads build/spice/opamp.spice and build/spice/opamp_compact.spice and checks the offset rule (W/L)6/(W/L)3 = 2(W/L)7/(W/L)5 within one M6 unit, and that M3, M4 and M6 share their length and inversion level |
 | `make sizing` | reruns the op-amp sizing into build/sizing/opamp.toml (about two minutes) and the sampler sizing into build/sizing/sampler.toml (about ten seconds on four cores); `make` never does, and a test compares each rerun with its committed file |
 | `python3 benches/sampler/stress_pairs.py build/spice/sampler.spice benches/sampler/stress.sp` | rewrites the probes of the stress bench from the sampler's netlist; `--check` only tells whether they are current, and a test runs that |
 | `python3 benches/sampler/stress_sweep.py benches/sampler/th.sp benches/sampler/stress.sp` | rewrites the stress bench's input (th's input, then one period per full-scale step swept across early track and the hold edge), its sweep grids and the stop of its transient; `--check` only tells whether they are current, and a test runs that |
@@ -200,6 +202,42 @@ VDD stacks. Seeds 101 to 200 on the same commit drew 91, all matching and passin
 (eight for LU.b, one for the VDD stacks). With the via_per_tap fault applied to a copy, seeds 1 to 100
 gave the same score and seeds 101 to 200 failed DRC twice (the sizings of opamp_v8 and opamp_v9), so
 the probe at seed 1 alone would not have found this fault.
+
+## The compact op-amp
+
+`opamp_compact` is the same circuit as the op-amp, sized and drawn for the specification's 3,000 um2
+area row, and signed off against its own locked limits in signoff/opamp_compact.toml. The wide
+op-amp keeps its wider margins. `make sizing-compact` runs blocks/opamp/compact.py, which writes
+build/sizing/opamp_compact.toml; blocks/opamp/sizing_compact.toml is its committed output. The search
+takes whole units of every device, screens each candidate by its supply current and by the offset
+that the ACM fit and the kit's Pelgrom coefficients predict, and sorts the rest by the sum of their
+arrays' areas. The smallest 400 are simulated at every corner and input level. Those that meet gain,
+headroom, follower error, systematic offset and a predicted offset three sigma under 4.8 mV are
+compensated with the smallest single Cc plate that meets phase margin and bandwidth, and drawn. The
+least drawn area wins. The Pelgrom coefficients are read from the kit's sg13g2_moslv_mismatch.lib,
+and tests/test_compact.py holds the predicted sigma to a 30-sample Monte Carlo of its own at tt within
+a factor of 1.43 either way.
+
+`draw_compact` in blocks/opamp/floorplan.py packs the arrays in two dimensions. The bias mirror runs
+along the bottom, in as many stacked rows as the sizing gives. The pair stands above it, the load and
+M6 stand over the pair, Rc stands beside the pair or at the end of the PMOS row, and Cc stands at the
+right of both rows. The tracks run either in a channel and a band between the rows, as in the wide
+floorplan, or on Metal4 across the bias mirror and the PMOS row themselves, with the rows 1 um apart.
+INP and INN leave at the left edge on Metal4. NC rises from Rc's bus to TopMetal2 and runs to Cc's
+lowest top-plate bus. The sizing's [floorplan] section picks Rc's row and the tracks, and the search
+tries every choice with one or two rows of M6 and up to four of the bias mirror. The same floorplan
+draws the wide op-amp's sizing and the nine variants as opamp_wide_compact and opamp_v1_compact to
+opamp_v9_compact, each with the choices that tests/cases/opamp_variants.py gives it, and
+signoff/arrays.toml holds them to DRC, LVS and extraction. Four other choices on those sizings are
+refused with the place where two nets would meet, and tests/test_compact.py keeps them as cases.
+
+`make layouts` copies the op-amp's benches into build/benches/opamp_compact/ with tools/bench_copies.py,
+with opamp_compact in place of opamp, and copies the sampler's th bench the same way. The sampler's
+configuration runs that copy as th_compact, and holds it to linearity_compact and gain_error_compact,
+which repeat the limits of the specification's linearity and gain_error rows. `make mc` runs 300
+samples of the compact op-amp's offset at the corner where its signoff run found the worst offset, and
+`make range` runs both op-amps as followers at nine input levels. doc/opamp.rst ends with the compact
+op-amp's section.
 
 ## The sampler top cell
 
