@@ -57,12 +57,16 @@ CHANGES = {
 }
 
 
+def changed(name):
+    sizing = copy.deepcopy(cells.read_sizing())
+    for section, values in CHANGES.get(name, {}).items():
+        sizing[section].update(values)
+    return sizing
+
+
 def variant(name):
     def describe():
-        sizing = copy.deepcopy(cells.read_sizing())
-        for section, values in CHANGES[name].items():
-            sizing[section].update(values)
-        block = cells.opamp(sizing)
+        block = cells.opamp(changed(name))
         block.pins = {}
         block.rename(name)
         return block
@@ -85,11 +89,13 @@ COMPACT_OPTIONS = {
 
 
 def compact(name, options=None):
+    """The sizing of `name` (opamp_wide for the wide op-amp's own) as the compact block describes it."""
     def describe():
-        block = cells.opamp() if name == "opamp_wide" else variant(name)()
+        sizing = changed(name)
+        sizing["floorplan"] = dict(options or COMPACT_OPTIONS[name])
+        block = cells.compact(sizing)
         block.pins = {}
         block.rename(f"{name}_compact")
-        block.options = dict(options or COMPACT_OPTIONS[name])
         return block
     return describe
 
