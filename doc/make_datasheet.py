@@ -458,18 +458,22 @@ def device_table(path):
         def width(size, units):
             return format_value(2 * size["finger"] * units)
 
+        def rows(size):
+            count = size.get("rows", 1)
+            return "one row" if count == 1 else f"{count} rows"
+
         rows = [
             ["M1, M2", "sg13_lv_nmos", f"{width(pair, pair['units'])}/{format_value(pair['length'])} each",
              f"{pair['units']} units of 2 x {format_value(pair['finger'])} um per device", f"{format_value(tail / 2)} uA each"],
             ["M3, M4", "sg13_lv_pmos", f"{width(load, load['units'])}/{format_value(load['length'])} each",
              f"{load['units']} units of 2 x {format_value(load['finger'])} um per device", f"{format_value(tail / 2)} uA each"],
             ["M6", "sg13_lv_pmos", f"{width(m6, m6['units'])}/{format_value(m6['length'])}",
-             f"{m6['units']} units of 2 x {format_value(m6['finger'])} um in {m6.get('rows', 1)} rows", f"{format_value(sink)} uA"],
+             f"{m6['units']} units of 2 x {format_value(m6['finger'])} um in {rows(m6)}", f"{format_value(sink)} uA"],
             ["M8, M5, M7", "sg13_lv_nmos",
              ", ".join(f"{width(bias, bias[key])}/{format_value(bias['length'])}"
                        for key in ("reference_units", "tail_units", "sink_units")),
              f"{bias['reference_units']}, {bias['tail_units']} and {bias['sink_units']} units of 2 x "
-             f"{format_value(bias['finger'])} um in {bias.get('rows', 1)} rows",
+             f"{format_value(bias['finger'])} um in {rows(bias)}",
              f"{format_value(unit * bias['reference_units'])}, {format_value(tail)} and {format_value(sink)} uA"],
             ["Rc", "rppd", f"{rc['segments']} segment of {format_value(rc['width'])}/{format_value(rc['length'])}",
              "between dummy segments", ""],
@@ -552,6 +556,7 @@ def compact_section(options):
     """The compact op-amp's section, from its own signoff run and template, and its Bode plot."""
     compact = argparse.Namespace(**vars(options))
     compact.config, compact.run, compact.mc = options.compact_config, options.compact_run, options.compact_mc
+    compact.bode = options.compact_bode
     values, loop = fields(compact)
     values["devices"] = device_table(Path(options.root, options.compact_sizing))
     if options.range_wide and options.range_compact:
