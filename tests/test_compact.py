@@ -198,3 +198,62 @@ def test_worst_corner_of_a_report(tmp_path):
     path.write_text("{")
     with pytest.raises(worst_corner.ReportError, match="not valid JSON"):
         worst_corner.worst_corner(path, "offset")
+
+
+@pytest.fixture(scope="module")
+def typical_points(tmp_path_factory):
+    committed = cells.read_sizing(cells.COMPACT)
+    folder = tmp_path_factory.mktemp("points")
+    corner = spice.corner("tt", sizing.LIMITS)
+    return {"tt": {vin: sizing.operating_point(committed, corner, vin, folder / f"{vin:g}")
+                   for vin in sizing.HEADROOM_INPUTS}}
+
+
+def core_of(committed):
+    bias, m6 = committed["bias"], committed["m6"]
+    return compact.Core(bias["reference_units"], bias["tail_units"], bias["sink_units"], committed["pair"]["length"],
+                        committed["pair"]["finger"], committed["load"]["finger"], m6["finger"], m6["units"],
+                        bias["length"], bias["finger"])
+
+
+def test_each_target_is_judged_just_past_its_limit(typical_points, monkeypatch):
+    committed = cells.read_sizing(cells.COMPACT)
+    core = core_of(committed)
+    devices, coefficients = sizing.table(), mismatch.read()
+    reasons, sigma, systematic = compact.judge_middle(core, typical_points, devices, coefficients)
+    assert reasons == []
+    block = cells.opamp(core.sizing())
+    gain = sizing.loop_figures(typical_points["tt"][0.6], block, *sizing.passives(block, devices["tt"])).dc_gain_db
+    supply = typical_points["tt"][0.6].idd
+    for name, value, reason in (("OFFSET_LIMIT", 3 * sigma + systematic, "offset 3 sigma"),
+                                ("SYSTEMATIC_LIMIT", systematic, "systematic offset")):
+        monkeypatch.setattr(compact, name, value * 1.001)
+        assert compact.judge_middle(core, typical_points, devices, coefficients)[0] == []
+        monkeypatch.setattr(compact, name, value * 0.999)
+        assert any(item.startswith(reason) for item in compact.judge_middle(core, typical_points, devices, coefficients)[0])
+        monkeypatch.undo()
+    for name, value, reason in (("GAIN", gain, "gain"), ("SUPPLY_LIMIT", supply, "supply")):
+        below, above = (value + 0.001, value - 0.001) if name == "GAIN" else (value * 0.999, value * 1.001)
+        monkeypatch.setattr(sizing, name, above)
+        assert compact.judge_middle(core, typical_points, devices, coefficients)[0] == []
+        monkeypatch.setattr(sizing, name, below)
+        assert any(item.startswith(reason) for item in compact.judge_middle(core, typical_points, devices, coefficients)[0])
+        monkeypatch.undo()
+    error = max(item["error_mv"] for item in sizing.headroom(typical_points).values())
+    monkeypatch.setattr(sizing, "ERROR_LIMIT", error * 1.001)
+    assert compact.judge_range(typical_points) == []
+    monkeypatch.setattr(sizing, "ERROR_LIMIT", error * 0.999)
+    assert compact.judge_range(typical_points) == ["follower error at 0.4 V or 0.9 V"]
+
+
+def test_compensation_takes_the_smallest_plate(typical_points, monkeypatch):
+    committed = cells.read_sizing(cells.COMPACT)
+    trial = core_of(committed).sizing()
+    devices = sizing.table()
+    found = compact.compensate(trial, typical_points, devices)
+    assert found is not None
+    side = found[0]["cc"]["side"]
+    # a phase margin target just past what that plate gives moves the choice to a larger plate
+    monkeypatch.setattr(sizing, "PHASE_MARGIN", found[1]["tt"].pm_deg + 0.01)
+    larger = compact.compensate(trial, typical_points, devices)
+    assert larger is None or larger[0]["cc"]["side"] > side
