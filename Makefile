@@ -9,7 +9,8 @@ SETUP := $(VENV)/pyproject.toml
 endif
 KIT := ihp-sg13g2
 BLOCKS := opamp opamp_compact sampler
-CONFIGS := signoff/opamp.toml signoff/opamp_compact.toml signoff/sampler.toml signoff/arrays.toml
+# the longest run first, so that it starts beside the test suite
+CONFIGS := signoff/sampler.toml signoff/opamp.toml signoff/opamp_compact.toml signoff/arrays.toml
 SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py tests/cases/sampler_variants.py \
 	tests/cases/routes.py
 
@@ -126,8 +127,11 @@ check-datasheet: kit $(SETUP)
 test: layouts
 	$(PYTHON) -m pytest -q tests
 
-signoff: layouts
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# one target per configuration, so that make -j runs two of them side by side
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: layouts
+	signoff run signoff/$*.toml
 
 pending:
 	@cat signoff/pending
@@ -142,12 +146,12 @@ probe-sizings: kit $(SETUP)
 	$(PYTHON) -m tools.probe_sizings --block $(or $(BLOCK),opamp) --count 100 --seed 1 --workers 4 \
 		--out build/probe_sizings$(if $(filter-out opamp,$(or $(BLOCK),opamp)),_$(BLOCK))
 
-# The test suite runs on one core beside signoff, which leaves a core idle between its runs; -O keeps the
-# output of each target together, and -k runs the rest where one fails.
+# The test suite and the signoff runs go two at a time, since a run leaves a core idle between its
+# simulations; -O keeps the output of each target together, and -k runs the rest where one fails.
 check:
 	@status=0; $(MAKE) -j2 -k -O checks || status=1; $(MAKE) check-datasheet check-sampler-model || status=1; exit $$status
 
-checks: test check-sizing check-klayout-lvs check-rings check-patterns check-rules signoff
+checks: test signoff check-sizing check-klayout-lvs check-rings check-patterns check-rules
 
 clean:
 	rm -rf build
