@@ -9,7 +9,7 @@ SETUP := $(VENV)/pyproject.toml
 endif
 KIT := ihp-sg13g2
 BLOCKS := opamp opamp_compact sampler
-# the longest run first, so that it starts beside the test suite
+CORES := $(shell nproc)
 CONFIGS := signoff/sampler.toml signoff/opamp.toml signoff/opamp_compact.toml signoff/arrays.toml
 SOURCES := blocks.opamp.cells blocks.sampler.cells tests/cases/arrays.py tests/cases/opamp_variants.py tests/cases/sampler_variants.py \
 	tests/cases/routes.py
@@ -62,7 +62,7 @@ check-rings: layouts
 
 # LU.b and the wide-metal spacing, measured on every built cell with the kit's layer map
 check-rules: layouts
-	$(PYTHON) -m spurtile.checks.rules build/gds/*.gds
+	$(PYTHON) -m spurtile.checks.rules build/gds/*.gds --workers $(CORES)
 
 # draws its own patterns into build/patterns, so it needs no other build
 check-patterns: kit $(SETUP)
@@ -127,11 +127,11 @@ check-datasheet: kit $(SETUP)
 test: layouts
 	$(PYTHON) -m pytest -q tests
 
-# one target per configuration, so that make -j runs two of them side by side
-signoff: $(CONFIGS:signoff/%.toml=signoff-%)
-
-signoff-%: layouts
-	signoff run signoff/$*.toml
+# signoff is told the cores that this process may use; left to itself it counts every core of the
+# machine, and the op-amp's step bench at seven corners took 39 percent longer on two cores with eight
+# simulations at a time than with two
+signoff: layouts
+	@status=0; for config in $(CONFIGS); do signoff run -j $(CORES) $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -146,8 +146,8 @@ probe-sizings: kit $(SETUP)
 	$(PYTHON) -m tools.probe_sizings --block $(or $(BLOCK),opamp) --count 100 --seed 1 --workers 4 \
 		--out build/probe_sizings$(if $(filter-out opamp,$(or $(BLOCK),opamp)),_$(BLOCK))
 
-# The test suite and the signoff runs go two at a time, since a run leaves a core idle between its
-# simulations; -O keeps the output of each target together, and -k runs the rest where one fails.
+# The test suite runs on one core beside the signoff runs; -O keeps the output of each target together,
+# and -k runs the rest where one fails.
 check:
 	@status=0; $(MAKE) -j2 -k -O checks || status=1; $(MAKE) check-datasheet check-sampler-model || status=1; exit $$status
 

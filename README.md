@@ -72,7 +72,7 @@ before any file is written.
 | Command | What it does |
 |---|---|
 | `make` | makes `.venv/` where it is missing or older than pyproject.toml, then builds every layout and netlist from source into build/ (GDS, SPICE for ngspice and signoff, CDL for the kit's KLayout LVS deck, and the blocks' LEF abstracts), and ends with a line that names the folders and the number of cells |
-| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `make check-rings`, `make check-patterns`, `make check-rules` and `signoff run` on every configuration in signoff/, two at a time with each one's output kept together, then `make check-datasheet` and `make check-sampler-model` |
+| `make check` | runs the pytest suites, `make check-sizing`, `make check-klayout-lvs`, `make check-rings`, `make check-patterns`, `make check-rules` and `signoff run` on every configuration in signoff/, with the test suite beside signoff and each one's output kept together, then `make check-datasheet` and `make check-sampler-model` |
 | `make check-rings` | checks every guard ring of every built cell against its description: closed, around its own devices, in its implant or well, covered by Metal1, contacted along its length and tied through metal to its net's pin |
 | `make check-patterns` | extracts every pattern of tests/cases/patterns/ with the kit's KLayout deck and compares it with the netlister, per finger and merged, and reads the finger order back from the device positions |
 | `make check-rules` | measures LU.b and the wide-metal spacing rules on every GDS in build/gds and prints each rule's worst figure per cell against its limit |
