@@ -97,7 +97,7 @@ def stacked_rows(counts, rows):
     cut into `rows` rows of equal columns read back and forth. A short last row is filled out with
     dummies at both ends, and every row ends in dummies."""
     if rows < 1:
-        raise ValueError(f"a bias array needs at least one row, not {rows}")
+        raise ValueError(f"stacked rows need at least one row, not {rows}")
     middle = {letter: count % 2 for letter, count in counts.items() if count % 2}
     side = spread({letter: count // 2 for letter, count in counts.items() if count // 2})
     sequence = side[::-1] + "".join(sorted(middle)) + side
