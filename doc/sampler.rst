@@ -9,15 +9,24 @@ included, for input steps that take at least 1 ns for 0.5 V. The figures of the 
 taken after extraction of both cells (capacitance only), and the earlier studies below name the
 netlists that they ran on.
 
-======  =========  ==========================================
+Every figure is for VIN driven by an ideal voltage source. After CLK falls, while the gate is still
+coming down and the switch conducts, the boost network draws charge from VIN, more at 0.9 V than at
+0.4 V. A source impedance turns that charge into a dip of VIN that the switch passes to the hold
+node, so it lowers the held level and adds to the gain error and the pedestal. With a 50 ohm source
+the pedestal misses its stretch row at every corner, and with 300 ohm, or with the op-amp as a
+follower driving VIN, the gain_error row fails. The figures also hold only for the 500 ns track
+phase of the 1 MS/s clock, because the boosted gate leaks while CLK is high. With CLK held high for
+50 us at ff_hot the on-resistance row fails.
+
+======  =========  ==========================================================
 Port    Direction  Meaning
-======  =========  ==========================================
-VIN     in         analog input, 0.4 V to 0.9 V
+======  =========  ==========================================================
+VIN     in         analog input, 0.4 V to 0.9 V, from a low-impedance source
 VHOLD   out        hold node, to the op-amp's INP
 CLK     in         track when high
 VDD     supply     1.2 V
 VSS     supply     0 V
-======  =========  ==========================================
+======  =========  ==========================================================
 
 How it works
 ------------
@@ -388,7 +397,9 @@ Figures of ``signoff run signoff/sampler.toml`` at commit cddf0bf.
 Every binding row holds after extraction of both cells at all seven corners, and that run ended
 SIGNOFF PASS with both faults caught (hold_leak at 147 to 209 mV of droop, boost_well_on_vdd at 1.6
 to 5.4 kohm). The closest rows are the on-resistance, 230.4 ohm at ss_hot against 250, the device
-stress, 1.296 V at ss_cold against 1.32, and the droop, 0.80 mV at ff_cold against 1.
+stress, 1.296 V at ss_cold against 1.32, and the droop, 0.80 mV at ff_cold against 1, on a
+full-scale rise of VIN in hold. A full-scale fall in hold, which th does not count, moves the output
+further.
 
 The largest device voltage is GATE to VIN (MS and MIN gate-drain) at the slow corners, on the
 full-scale falls where the gate is still boosted while the input has already moved. At the other
@@ -465,8 +476,9 @@ it falls through MCAS and MOFF, so an input that moves faster than either leaves
 sampler therefore needs an input that takes at least 1 ns for a 0.5 V step. A 1 MS/s signal needs
 far less, since a full-scale sine at the 500 kHz Nyquist frequency slews at 0.8 V/us.
 
-After extraction the pedestal meets its 1 mV stretch row at every corner, 0.44 mV (ss_hot) to
-0.82 mV (ff_cold). The first layout put MSD between the two halves of MS, so GATE's bus ran between
+After extraction, with an ideal VIN source, the pedestal meets its 1 mV stretch row at every corner,
+0.44 mV (ss_hot) to 0.82 mV (ff_cold). With a 50 ohm source it is missed at every corner. The first
+layout put MSD between the two halves of MS, so GATE's bus ran between
 the end dummies' VHOLD bus and CLKBDD's, and 1.2 fF from GATE onto the hold node gave 1.47 to 2.06 mV.
 With MSD at the left end the bus is the outermost, GATE to VHOLD is 0.38 fF, and CLKBDD, which rises
 after the gate has fallen, now couples 1.06 fF onto the hold node in the other direction.

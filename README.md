@@ -40,8 +40,8 @@ all seven corners (doc/opamp.rst).
 The second block is the bootstrapped sampling switch with its hold capacitor, run with the op-amp as a
 track-and-hold. Its description (`blocks/sampler/cells.py`) and sizing (`blocks/sampler/sizing.py`)
 feed the floorplan script `blocks/sampler/floorplan.py`, and its on-resistance, track-and-hold and
-device-stress benches meet every binding row after extraction of both cells at all seven corners
-(doc/sampler.rst, blocks/sampler/README.rst).
+device-stress benches meet every binding row after extraction of both cells at all seven corners,
+with VIN driven by an ideal source (doc/sampler.rst, blocks/sampler/README.rst).
 
 ## A first array
 
@@ -426,8 +426,9 @@ conductance joins VIN to VHOLD, with an on-resistance that is a cubic in VIN thr
 eleven levels. As CLK falls through 0.3 VDD, after the switch has opened, a charge of the hold
 capacitance times a parabola in the held level (through th's nine steps at the hold edge) lands on
 VHOLD, and CLK rising takes it back. A junction catches VHOLD a diode below VSS. The model has no
-droop, no clock delay and no supply current, and it is compiled and loaded like the op-amp's
-(`.model sampler_va sampler`, instance pins VIN VHOLD CLK VDD VSS). `make model` writes it from
+droop, no clock delay and no supply current, and it draws no charge from VIN at the hold edge. It is
+compiled and loaded like the op-amp's (`.model sampler_va sampler`, instance pins VIN VHOLD CLK VDD
+VSS). `make model` writes it from
 `signoff run signoff/sampler.toml --only spec` at tt. `make check-sampler-model`, the last step of
 `make check`, compiles the committed model and runs it through the ron bench and through th with the
 op-amp's schematic netlist as the buffer. It compares the on-resistance at 0.4, 0.65 and 0.9 V within
