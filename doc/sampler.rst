@@ -477,9 +477,9 @@ sampler therefore needs an input that takes at least 1 ns for a 0.5 V step. A 1 
 far less, since a full-scale sine at the 500 kHz Nyquist frequency slews at 0.8 V/us.
 
 After extraction, with an ideal VIN source, the pedestal meets its 1 mV stretch row at every corner,
-0.44 mV (ss_hot) to 0.82 mV (ff_cold). With a 50 ohm source it is missed at every corner. The first
-layout put MSD between the two halves of MS, so GATE's bus ran between
-the end dummies' VHOLD bus and CLKBDD's, and 1.2 fF from GATE onto the hold node gave 1.47 to 2.06 mV.
+0.44 mV (ss_hot) to 0.82 mV (ff_cold). The first layout put MSD between the two halves of MS, so
+GATE's bus ran between the end dummies' VHOLD bus and CLKBDD's, and 1.2 fF from GATE onto the hold
+node gave 1.47 to 2.06 mV.
 With MSD at the left end the bus is the outermost, GATE to VHOLD is 0.38 fF, and CLKBDD, which rises
 after the gate has fallen, now couples 1.06 fF onto the hold node in the other direction.
 

@@ -428,10 +428,9 @@ capacitance times a parabola in the held level (through th's nine steps at the h
 VHOLD, and CLK rising takes it back. A junction catches VHOLD a diode below VSS. The model has no
 droop, no clock delay and no supply current, and it draws no charge from VIN at the hold edge. It is
 compiled and loaded like the op-amp's (`.model sampler_va sampler`, instance pins VIN VHOLD CLK VDD
-VSS). `make model` writes it from
-`signoff run signoff/sampler.toml --only spec` at tt. `make check-sampler-model`, the last step of
-`make check`, compiles the committed model and runs it through the ron bench and through th with the
-op-amp's schematic netlist as the buffer. It compares the on-resistance at 0.4, 0.65 and 0.9 V within
+VSS). `make model` writes it from `signoff run signoff/sampler.toml --only spec` at tt.
+`make check-sampler-model`, the last step of `make check`, compiles the committed model and runs it
+through the ron bench and through th with the op-amp's schematic netlist as the buffer. It compares the on-resistance at 0.4, 0.65 and 0.9 V within
 5 percent, and the step at 0.65 V within 25 percent, with the run that `make check` has just made.
 The step is the looser of the two, because the op-amp's input and the switch take a share of the charge
 that the model puts on its own hold capacitance. tests/test_sampler_model.py checks the fits by hand,
